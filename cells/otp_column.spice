@@ -10,7 +10,6 @@ xswitch vpp vpp_col en_hv trig_b trig_fast ready wle vdd vss vpp_switch
 
 * read timing and word-line bootstrap
 xtimer rd pgm prog wle boost pre ref_on rwl wl_on sae vdd vss read_timer
-xboost_shifter boost boost_hv wlb vdd vss wl_shifter
 xboost boost boost_hv wlb vdd vss wlb_boost
 
 * reference, precharge and sense amplifier

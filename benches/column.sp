@@ -9,8 +9,7 @@ vsupply supply 0 pwl(0 0 100n {vdd})
 rsupply supply vdd 0.5
 rtie vdd vpp 1
 
-* 50 MHz clock and reset
-vclock clock 0 pulse(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)
+* reset; the sequencers' 50 MHz clock is made inside the co-simulation
 vreset reset_n 0 pwl(0 0 300n 0 300.2n {vdd})
 
 * bridges with 0.2 ns edges and 10 ps delays
@@ -57,10 +56,10 @@ xcolumn vdd vss vpp en ready row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 r
 .ends booted_column
 
 * both sequencers in one co-simulation, since Icarus runs once in a process
-aclock [clock reset_n] [clock_d reset_d] to_digital
-asequencers [ dout_d_b ready_d_b dout_d_a ready_d_a reset_d clock_d ] [ margin_d_a rd_d_a en_d_a
-+ row_d_a15 row_d_a14 row_d_a13 row_d_a12 row_d_a11 row_d_a10 row_d_a9 row_d_a8 row_d_a7 row_d_a6
-+ row_d_a5 row_d_a4 row_d_a3 row_d_a2 row_d_a1 row_d_a0 margin_d_b rd_d_b en_d_b row_d_b15 row_d_b14
+areset [reset_n] [reset_d] to_digital
+asequencers [ dout_d_b ready_d_b dout_d_a ready_d_a reset_d ] [ margin_d_a rd_d_a en_d_a row_d_a15
++ row_d_a14 row_d_a13 row_d_a12 row_d_a11 row_d_a10 row_d_a9 row_d_a8 row_d_a7 row_d_a6 row_d_a5
++ row_d_a4 row_d_a3 row_d_a2 row_d_a1 row_d_a0 margin_d_b rd_d_b en_d_b row_d_b15 row_d_b14
 + row_d_b13 row_d_b12 row_d_b11 row_d_b10 row_d_b9 row_d_b8 row_d_b7 row_d_b6 row_d_b5 row_d_b4
 + row_d_b3 row_d_b2 row_d_b1 row_d_b0 data_d_a15 data_d_a14 data_d_a13 data_d_a12 data_d_a11
 + data_d_a10 data_d_a9 data_d_a8 data_d_a7 data_d_a6 data_d_a5 data_d_a4 data_d_a3 data_d_a2
@@ -159,7 +158,7 @@ foreach name done_a data_a0 data_a1 data_a2 data_a3 data_a4 data_a5 data_a6 data
 + done_b data_b0 data_b1 data_b2 data_b3 data_b4 data_b5 data_b6 data_b7 data_b8 data_b9 data_b10
 + data_b11 data_b12 data_b13 data_b14 data_b15 weak_b0 weak_b1 weak_b2 weak_b3 weak_b4 weak_b5
 + weak_b6 weak_b7 weak_b8 weak_b9 weak_b10 weak_b11 weak_b12 weak_b13 weak_b14 weak_b15
-  let level = v($name)[last] > half
+  let level = v($name)[last] gt half
   echo "$name = $&level"
 end
 .endc

@@ -44,8 +44,7 @@ def deck():
         "rsupply supply vdd 0.5",
         "rtie vdd vpp 1",
         "",
-        "* 50 MHz clock and reset",
-        "vclock clock 0 pulse(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)",
+        "* reset; the sequencers' 50 MHz clock is made inside the co-simulation",
         "vreset reset_n 0 pwl(0 0 300n 0 300.2n {vdd})",
         "",
         "* bridges with 0.2 ns edges and 10 ps delays",
@@ -72,12 +71,12 @@ def deck():
     lines += [".ends booted_column", ""]
 
     lines += ["* both sequencers in one co-simulation, since Icarus runs once in a process",
-              "aclock [clock reset_n] [clock_d reset_d] to_digital"]
+              "areset [reset_n] [reset_d] to_digital"]
     inputs = []
     for tag in reversed(PATTERNS):
         inputs += [f"dout_d_{tag}", f"ready_d_{tag}"]
     outputs = sequencer_outputs()
-    lines += wrapped("asequencers [", inputs + ["reset_d", "clock_d", "]", "["] + outputs + ["]", "sequencers"])
+    lines += wrapped("asequencers [", inputs + ["reset_d", "]", "["] + outputs + ["]", "sequencers"])
     lines.append("")
 
     for tag, (even, odd, description) in PATTERNS.items():
@@ -99,7 +98,7 @@ def deck():
     lines += ["tran 1n 10u 0 5n", "", "* every result bit as read at the end, one line each",
               "let last = length(time) - 1", "let half = v(vdd)[last] / 2"]
     lines += wrapped("foreach name", names)
-    lines += ["  let level = v($name)[last] > half", '  echo "$name = $&level"', "end", ".endc", ".end"]
+    lines += ["  let level = v($name)[last] gt half", '  echo "$name = $&level"', "end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -1,4 +1,4 @@
-* Two-range read reference: replica cell path with an rppd leg in place of the fuse, bitline loads, dummy bitline
+* Two-range read reference with bitline loads and dummy bitline
 .subckt reference ref_top wlb rwl margin bl rbl vdd vss
 
 * range decode
@@ -22,8 +22,8 @@ xmargin_nand_pb margin_nand margin_range vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xmargin_inv_n margin_select margin_nand vss vss sg13_lv_nmos w=0.74u l=0.13u
 xmargin_inv_p margin_select margin_nand vdd vdd sg13_lv_pmos w=1.12u l=0.13u
 
-* normal leg, 95 kOhm in four equal segments
-* Kept at minimum width: the leg's own capacitance takes part of the latch kickback on rbl, and at
+* normal leg, 95 kOhm in four segments, then the bitcell's devices
+* The leg is kept at minimum width. Its capacitance takes part of the latch kickback on rbl, and at
 * 1 um width it moved the normal trip up by 8 %.
 xnormal_r1 ref_top normal_leg1 vss rppd w=0.5u l=45.7u b=0
 xnormal_r2 normal_leg1 normal_leg2 vss rppd w=0.5u l=45.7u b=0
@@ -32,17 +32,17 @@ xnormal_r4 normal_leg3 normal_fa vss rppd w=0.5u l=45.7u b=0
 xnormal_block normal_b wlb normal_fa vss sg13_hv_nmos w=2u l=0.45u
 xnormal_access rbl normal_select normal_b vss sg13_lv_nmos w=2u l=0.13u
 
-* margin leg, 10 kOhm in two equal segments
+* margin leg, 10 kOhm in two segments, then the bitcell's devices
 xmargin_r1 ref_top margin_leg1 vss rppd w=1u l=19.1u b=0
 xmargin_r2 margin_leg1 margin_fa vss rppd w=1u l=19.1u b=0
 xmargin_block margin_b wlb margin_fa vss sg13_hv_nmos w=2u l=0.45u
 xmargin_access rbl margin_select margin_b vss sg13_lv_nmos w=2u l=0.13u
 
-* bitline loads, about 3.5 kOhm each at ss_cold
+* bitline loads, about 3.5 kOhm at ss_cold, long for matching
 xload_bl bl vdd vss vss sg13_lv_nmos w=1u l=1.3u ng=2
 xload_rbl rbl vdd vss vss sg13_lv_nmos w=1u l=1.3u ng=2
 
-* margin loads, bring each bitline to about 1 kOhm
+* margin loads, about 1 kOhm in all with the bitline loads
 xmargin_load_bl bl margin_range vss vss sg13_lv_nmos w=2.5u l=1.3u ng=5
 xmargin_load_rbl rbl margin_range vss vss sg13_lv_nmos w=2.5u l=1.3u ng=5
 

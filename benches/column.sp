@@ -9,7 +9,8 @@ vsupply supply 0 pwl(0 0 100n {vdd})
 rsupply supply vdd 0.5
 rtie vdd vpp 1
 
-* reset; the sequencers' 50 MHz clock is made inside the co-simulation
+* 50 MHz clock and reset
+vclock clock 0 pulse(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)
 vreset reset_n 0 pwl(0 0 300n 0 300.2n {vdd})
 
 * bridges with 0.2 ns edges and 10 ps delays
@@ -56,10 +57,10 @@ xcolumn vdd vss vpp en ready row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 r
 .ends booted_column
 
 * both sequencers in one co-simulation, since Icarus runs once in a process
-areset [reset_n] [reset_d] to_digital
-asequencers [ dout_d_b ready_d_b dout_d_a ready_d_a reset_d ] [ margin_d_a rd_d_a en_d_a row_d_a15
-+ row_d_a14 row_d_a13 row_d_a12 row_d_a11 row_d_a10 row_d_a9 row_d_a8 row_d_a7 row_d_a6 row_d_a5
-+ row_d_a4 row_d_a3 row_d_a2 row_d_a1 row_d_a0 margin_d_b rd_d_b en_d_b row_d_b15 row_d_b14
+aclock [clock reset_n] [clock_d reset_d] to_digital
+asequencers [ dout_d_b ready_d_b dout_d_a ready_d_a reset_d clock_d ] [ margin_d_a rd_d_a en_d_a
++ row_d_a15 row_d_a14 row_d_a13 row_d_a12 row_d_a11 row_d_a10 row_d_a9 row_d_a8 row_d_a7 row_d_a6
++ row_d_a5 row_d_a4 row_d_a3 row_d_a2 row_d_a1 row_d_a0 margin_d_b rd_d_b en_d_b row_d_b15 row_d_b14
 + row_d_b13 row_d_b12 row_d_b11 row_d_b10 row_d_b9 row_d_b8 row_d_b7 row_d_b6 row_d_b5 row_d_b4
 + row_d_b3 row_d_b2 row_d_b1 row_d_b0 data_d_a15 data_d_a14 data_d_a13 data_d_a12 data_d_a11
 + data_d_a10 data_d_a9 data_d_a8 data_d_a7 data_d_a6 data_d_a5 data_d_a4 data_d_a3 data_d_a2
@@ -141,6 +142,8 @@ xfuse_b14 wlp_b14 fa_b14 antifuse r=5k
 xfuse_b15 wlp_b15 fa_b15 antifuse r=30k
 
 .control
+* XSPICE would cut trtol to 1 for the whole circuit; 7 keeps the step control of the other benches
+set xtrtol=7
 save vdd done_a data_a0 data_a1 data_a2 data_a3 data_a4 data_a5 data_a6 data_a7 data_a8 data_a9
 + data_a10 data_a11 data_a12 data_a13 data_a14 data_a15 weak_a0 weak_a1 weak_a2 weak_a3 weak_a4
 + weak_a5 weak_a6 weak_a7 weak_a8 weak_a9 weak_a10 weak_a11 weak_a12 weak_a13 weak_a14 weak_a15

@@ -2,9 +2,6 @@ Read current of the column: 16 normal-range reads of 1 kOhm cells, one every 100
 .include ../cells/otp_column.spice
 .include ../benches/antifuse.spice
 
-* The whole column's operating point fails at ss_cold without a shunt on every node, because most nodes
-* are held only by devices that are off at -40 C. A 1 TOhm shunt fixes it and moves no figure.
-.option rshunt=1e12
 
 * supplies settled from the start, VPP tied to VDD; vsupply carries both
 vsupply supply 0 {vdd}

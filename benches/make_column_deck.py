@@ -44,7 +44,8 @@ def deck():
         "rsupply supply vdd 0.5",
         "rtie vdd vpp 1",
         "",
-        "* reset; the sequencers' 50 MHz clock is made inside the co-simulation",
+        "* 50 MHz clock and reset",
+        "vclock clock 0 pulse(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)",
         "vreset reset_n 0 pwl(0 0 300n 0 300.2n {vdd})",
         "",
         "* bridges with 0.2 ns edges and 10 ps delays",
@@ -71,12 +72,12 @@ def deck():
     lines += [".ends booted_column", ""]
 
     lines += ["* both sequencers in one co-simulation, since Icarus runs once in a process",
-              "areset [reset_n] [reset_d] to_digital"]
+              "aclock [clock reset_n] [clock_d reset_d] to_digital"]
     inputs = []
     for tag in reversed(PATTERNS):
         inputs += [f"dout_d_{tag}", f"ready_d_{tag}"]
     outputs = sequencer_outputs()
-    lines += wrapped("asequencers [", inputs + ["reset_d", "]", "["] + outputs + ["]", "sequencers"])
+    lines += wrapped("asequencers [", inputs + ["reset_d", "clock_d", "]", "["] + outputs + ["]", "sequencers"])
     lines.append("")
 
     for tag, (even, odd, description) in PATTERNS.items():
@@ -94,6 +95,8 @@ def deck():
 
     names = [name for tag in PATTERNS for name in [f"done_{tag}"] + [f"data_{tag}{i}" for i in ROWS] + [f"weak_{tag}{i}" for i in ROWS]]
     lines.append(".control")
+    lines.append("* XSPICE would cut trtol to 1 for the whole circuit; 7 keeps the step control of the other benches")
+    lines.append("set xtrtol=7")
     lines += wrapped("save vdd", names)
     lines += ["tran 1n 10u 0 5n", "", "* every result bit as read at the end, one line each",
               "let last = length(time) - 1", "let half = v(vdd)[last] / 2"]

@@ -4,7 +4,7 @@
 `timescale 1ns / 1ps
 
 module sequencer_cosim (
-    input  wire [ 4:0] inputs,
+    input  wire [ 5:0] inputs,
     output wire [18:0] drive_a,
     output wire [18:0] drive_b,
     output wire [15:0] data_a,
@@ -14,19 +14,14 @@ module sequencer_cosim (
     output wire [ 1:0] done
 );
 
-  // The 50 MHz clock is made here, because an analog clock costs the column bench a timestep
-  // around every edge through the 4 us wait.
-  reg clock = 1'b0;
-  always #10 clock = ~clock;
-
   wire en_a, rd_a, margin_a, en_b, rd_b, margin_b;
   wire [15:0] row_a, row_b;
 
   otp_sequencer sequencer_a (
-      .clk      (clock),
-      .rst_n    (inputs[0]),
-      .ready    (inputs[1]),
-      .dout     (inputs[2]),
+      .clk      (inputs[0]),
+      .rst_n    (inputs[1]),
+      .ready    (inputs[2]),
+      .dout     (inputs[3]),
       .en       (en_a),
       .row      (row_a),
       .rd       (rd_a),
@@ -37,10 +32,10 @@ module sequencer_cosim (
   );
 
   otp_sequencer sequencer_b (
-      .clk      (clock),
-      .rst_n    (inputs[0]),
-      .ready    (inputs[3]),
-      .dout     (inputs[4]),
+      .clk      (inputs[0]),
+      .rst_n    (inputs[1]),
+      .ready    (inputs[4]),
+      .dout     (inputs[5]),
       .en       (en_b),
       .row      (row_b),
       .rd       (rd_b),

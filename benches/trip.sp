@@ -2,9 +2,6 @@ Trip points of both read ranges by bisection of the row 0 fuse, with bitline and
 .include ../cells/otp_column.spice
 .include ../benches/antifuse.spice
 
-* Every node gets 1 TOhm to ground. Without it the nodes between an off access device and a blocking
-* device in subthreshold float at -40 C, and the operating point fails.
-.option rshunt=1e12
 
 .param rfuse=10k
 .param leak=0

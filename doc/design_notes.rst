@@ -24,3 +24,73 @@ Access gates switching at both edges of the pulse
    row-gate pull-down cut only the first spike (to 0.84 uA). We now hold ``wle`` and ``ready`` low
    until ``trig_b`` has charged (an inverter from vdd with its gate on ``trig_b``), so the access
    gates never switch during the pulse; the cell current is 0.079 uA.
+
+Read timing and sensing
+-----------------------
+
+wlb floated and sagged after every read
+   The word-line shifter's keepers are weak on purpose, sized for program mode, so with the boost control
+   taken from such a shifter ``boost_hv`` took over 100 ns to fall from a boosted supply, while the
+   shifter's crowbar current drained ``wlb`` to about 0.9 V and the next read started low. ``wlb_boost``
+   now has a shifter of its own with stronger keepers (it never sees more than about 2.4 V), and the
+   plate drive is gated by ``boost`` as well as ``boost_hv``. The hold switch still cannot close before
+   the plate rises.
+
+Latch offset sigma of 11 mV
+   With its inputs near ground the PMOS input pair runs at a large overdrive and low gain, so mismatch of
+   the latch devices reaches the input almost undivided. A two-step tail (a weak tail that integrates,
+   then a strong tail about 1 ns later), a 16/0.5 um input pair and longer latch devices bring the sigma
+   to 4.7 mV on a block-level deck (16 seeds, tt). A double-tail latch was worse (14 mV). The plan's
+   budget of 3 mV is still missed; the misread rows are the judge.
+
+Latch held at balance on coarse time steps
+   With a 0.5 ns step the simulator kept the latch at its balance point and the read came out wrong.
+   ``read_cells`` runs with a 0.2 ns step.
+
+Whole-column operating point at -40 C
+   The whole column failed its operating point at ss_cold ("timestep too small") although every block
+   converged alone. The nodes between an off access device and a blocking device in subthreshold float at
+   -40 C, and KLU reported a singular matrix there. A 1 TOhm shunt on every node (``rshunt`` in the
+   project's simulator options) fixes it and moves no figure.
+
+Cell path and reference
+-----------------------
+
+Normal trip pulled up by the leg's capacitance
+   With a 1 um wide normal leg the tt trip was 102.6 kOhm and the 0.9 and 1.1 times probes read +11.3 and
+   +3.2 mV, because the leg's capacitance behind the replica devices takes part of the latch kickback on
+   ``rbl``. A minimum-width leg (a quarter of the area) gives 95.1 kOhm and +4.1 and -4.2 mV.
+
+First-cut loads too weak at ss_cold
+   With 3 kOhm and 1.2 kOhm loads the margin-range ``rbl`` sat at 95 mV and the blank differential was
+   -26 mV at ss_cold. Loads of 3.5 kOhm and 1 kOhm give 80 mV and -32 mV.
+
+Strong cells saturate in the normal range
+   A 1 kOhm cell lifts ``bl`` to about 0.3 V across the 3.5 kOhm load, so the blocking device saturates
+   near 66 uA at ss_cold. No decision depends on it (such a cell is far from the trip); the cell-current
+   sweep runs in the margin range, where the path stays at or below 4.8 kOhm. Not changed.
+
+Stretch margin window out of reach untrimmed
+   The margin trip is 8.79 kOhm at sf_cold and 11.08 kOhm at fs_hot. The spread is the rppd sheet
+   (about 10 % either way) plus its temperature coefficient, a ratio of 1.26 against the 1.22 that the
+   9 to 11 kOhm window allows, so no leg value meets both ends without a trim.
+
+Logic and benches
+-----------------
+
+``weak`` is a keyword
+   Icarus refused the sequencer's port ``weak``, a keyword of SystemVerilog. The port is ``weak_bits``.
+
+Icarus runs once in a process
+   Two d_cosim instances of the sequencer in one deck stop with "This VVP simulation has already run and
+   can not be reused". The column bench therefore runs both sequencers in one co-simulation shell.
+
+ngspice's Icarus shim passes 32 bits a port
+   A shell with one output vector of 104 bits hung the simulation after reset, and outputs of 33 to 48
+   bits did the same in a small test. The shim exchanges one 32-bit word a port, so the shell splits its
+   outputs into ports of at most 32 bits. Icarus keeps their declared order, which the deck's node list
+   follows.
+
+``>`` in a control line is a redirection
+   ``let level = v(x) > half`` wrote the vector to a file named ``half`` and kept the raw voltage. The
+   comparison is written ``gt``.

@@ -45,3 +45,23 @@ Serious findings
        about 60 Ohm at fs_hot.
      - P4 plus wiring at most 30 Ohm at fs_hot, 350 um at L = 0.5 um.
      - Bench ``program`` (rows program_drop, program_switch_current): FIGURE_L3.
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Case
+     - Failing case
+     - Status
+   * - 1
+     - The misread, differential and access-time rows are required on extracted netlists of the sense
+       amplifier, precharge and reference, but ``read_cells`` simulates their schematics and the
+       configuration of kind models would judge those rows on the schematic. A drawn leg's capacitance or
+       unequal latch wiring costing 25 mV at ``sae`` would use up the blank-cell differential unseen.
+     - Holds for the plan. Not built yet: the three blocks are not drawn. Each has a row on the pending
+       list saying that misread_normal, misread_margin, bl_diff_mean, the goal bl_diff_5sigma_mv and
+       access_time stay judged on the schematic until the block has its own analog configuration and
+       ``read_cells`` simulates its extracted netlist.

@@ -14,7 +14,9 @@ vclock clock 0 pulse(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)
 vreset reset_n 0 pwl(0 0 300n 0 300.2n {vdd})
 
 * bridges with 0.2 ns edges and 10 ps delays
-.model to_digital adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p)
+* One threshold, because an adc_bridge passes through the unknown state between two, and Verilog
+* counts 0 to x and x to 1 as two rising edges of the clock.
+.model to_digital adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)
 .model sequencers d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"]
 
@@ -150,7 +152,7 @@ save vdd done_a data_a0 data_a1 data_a2 data_a3 data_a4 data_a5 data_a6 data_a7 
 + done_b data_b0 data_b1 data_b2 data_b3 data_b4 data_b5 data_b6 data_b7 data_b8 data_b9 data_b10
 + data_b11 data_b12 data_b13 data_b14 data_b15 weak_b0 weak_b1 weak_b2 weak_b3 weak_b4 weak_b5
 + weak_b6 weak_b7 weak_b8 weak_b9 weak_b10 weak_b11 weak_b12 weak_b13 weak_b14 weak_b15
-tran 1n 10u 0 5n
+tran 0.2n 10u 0 0.2n
 
 * every result bit as read at the end, one line each
 let last = length(time) - 1

@@ -49,7 +49,9 @@ def deck():
         "vreset reset_n 0 pwl(0 0 300n 0 300.2n {vdd})",
         "",
         "* bridges with 0.2 ns edges and 10 ps delays",
-        ".model to_digital adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p)",
+        "* One threshold, because an adc_bridge passes through the unknown state between two, and Verilog",
+        "* counts 0 to x and x to 1 as two rising edges of the clock.",
+        ".model to_digital adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)",
         ".model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)",
         '.model sequencers d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"]',
         "",
@@ -98,7 +100,7 @@ def deck():
     lines.append("* XSPICE would cut trtol to 1 for the whole circuit; 7 keeps the step control of the other benches")
     lines.append("set xtrtol=7")
     lines += wrapped("save vdd", names)
-    lines += ["tran 1n 10u 0 5n", "", "* every result bit as read at the end, one line each",
+    lines += ["tran 0.2n 10u 0 0.2n", "", "* every result bit as read at the end, one line each",
               "let last = length(time) - 1", "let half = v(vdd)[last] / 2"]
     lines += wrapped("foreach name", names)
     lines += ["  let level = v($name)[last] gt half", '  echo "$name = $&level"', "end", ".endc", ".end"]

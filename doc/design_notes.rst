@@ -94,3 +94,11 @@ ngspice's Icarus shim passes 32 bits a port
 ``>`` in a control line is a redirection
    ``let level = v(x) > half`` wrote the vector to a file named ``half`` and kept the raw voltage. The
    comparison is written ``gt``.
+
+The sequencer ran three clocks a read in the co-simulation
+   With the adc_bridge thresholds at 0.3 and 0.7 vdd the clock passed through the unknown state on every
+   rising edge, and Verilog counts both 0 to x and x to 1 as a rising edge. The sequencer stepped twice
+   a clock: reads came every 60 ns with ``rd`` high for 20 ns, and the 4 us wait after ``ready`` lasted
+   2 us, although the bench still read 96 bits at tt. The bridges now have a single threshold at vdd/2;
+   a test deck shows a read every 100 ns with ``rd`` high for 40 ns, and the first row 4.07 us after
+   reset is released with ``ready`` high.

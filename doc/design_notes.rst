@@ -65,6 +65,12 @@ First-cut loads too weak at ss_cold
    With 3 kOhm and 1.2 kOhm loads the margin-range ``rbl`` sat at 95 mV and the blank differential was
    -26 mV at ss_cold. Loads of 3.5 kOhm and 1 kOhm give 80 mV and -32 mV.
 
+Fourteen dummy cells on rbl
+   The plan asked for 16 dummy cells on ``rbl``. The two replica legs already hang their access devices
+   on ``rbl``, so 14 dummies give it exactly the 16 access drains that ``bl`` carries; the dummy
+   program-driver drain sits in the precharge block. The dummies' blocking gates are at vdd rather than
+   on ``wlb``, so they add nothing to the bootstrap load.
+
 Strong cells saturate in the normal range
    A 1 kOhm cell lifts ``bl`` to about 0.3 V across the 3.5 kOhm load, so the blocking device saturates
    near 66 uA at ss_cold. No decision depends on it (such a cell is far from the trip); the cell-current
@@ -102,3 +108,21 @@ The sequencer ran three clocks a read in the co-simulation
    2 us, although the bench still read 96 bits at tt. The bridges now have a single threshold at vdd/2;
    a test deck shows a read every 100 ns with ``rd`` high for 40 ns, and the first row 4.07 us after
    reset is released with ``ready`` high.
+
+Column bench stopped at the strobe
+   With a maximum step of 2 to 5 ns the column bench stopped with "timestep too small" a few ns after
+   ``rd`` rose, at tt, ss_cold and fs_hot, always where the timer's delay node was about to fire ``sae``
+   and the step had grown to about 1 ns. ``read_cells`` never met it, because its 0.2 ns step bounds the
+   maximum step too. The column bench now runs with a 0.2 ns maximum step, and reads 96 bits at all five
+   corners; it costs about 22 CPU minutes a corner. XSPICE also cuts ``trtol`` to 1 for the whole
+   circuit once a code model is present; the deck sets ``xtrtol`` back to 7, the value every other bench
+   runs with.
+
+Program bench stopped during the ramp at ss_cold
+   With the default first step of 10 ns the program ramp stopped with "timestep too small" near 6 us at
+   ss_cold ("trouble with node vdd"). A 1 ns first step with a 10 ns maximum runs at every corner and
+   gives the same drop (77.8 mV at ss_cold) as a 2 ns step did.
+
+Open: idd at sf_cold
+   The idd bench stops with "timestep too small" at 0.94 us at sf_cold. Its row is judged at tt only, so
+   CI does not run it there; the bench has not been mended for that corner yet.

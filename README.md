@@ -37,21 +37,22 @@ SystemVerilog in `rtl/`.
 
 ## Results
 
-Every figure below comes from a `signoff sim` run of the schematic (no layout is drawn yet), with the
-command named beside it. `make test` runs every row at every corner it names, with the mismatch samples.
+Every figure below comes from the schematic (no layout is drawn yet), from the `signoff sim` command named
+beside it or from `make test`, which runs every row at every corner it names, with the mismatch samples.
 
 | Row or budget | Limit | Figure at tt | Worst corner run | Run |
 |---|---|---|---|---|
-| read_tt: bits correct, two patterns, both ranges | 96 | 96 | not yet at the other corners | `signoff sim signoff/otp_column.toml column --corner tt` |
+| read_tt / read_corners: bits correct, two patterns, both ranges | 96 | 96 | 96 at all five corners | `signoff sim signoff/otp_column.toml column --corner tt,ss_cold,ff_hot,sf_cold,fs_hot` |
+| misread_normal, misread_margin (30 samples, five corners, 1.08 V) | 0 | 0 | 0 in every run that completed; 8 of 150 runs stop at their operating point (pending) | `make test` |
+| bl_diff_mean at ss_cold (mV); goal mean minus 5 sigma | above 0 | 45.9 (one run at tt) | 32.1, sigma 0.27, goal 30.8 | `make test` |
 | trip_margin (kOhm) | 8 to 13 | 10.01 | 8.79 (sf_cold), 11.08 (fs_hot) | `signoff sim signoff/otp_column.toml trip --corner tt,ss_cold,ff_hot,sf_cold,fs_hot` |
 | trip_normal (kOhm) | 60 to 150 | 95.1 | 86.0 (sf_cold), 105.9 (ss_cold, fs_hot) | same |
-| misreads, one sample without mismatch | 0 | 0 | 0 at ss_cold and ff_hot | `signoff sim signoff/otp_column.toml read_cells --corner tt --samples 0` |
-| bitline differential, normal range (mV) | above 0 | 45.9 | 32.1 (ss_cold) | same |
-| access time (ns) | at most 20 | 10.2 | 13.5 (ss_cold) | same |
-| pulse cell current (uA), VDD 0 / 0.33 / 0.7 V | below 1 | 0.030 / 0.029 / 0.079 | 0.063 at 0.7 V (fs_hot) | `signoff sim signoff/otp_column.toml pulse --corner tt --at vdd=0,0.33,0.7` |
-| program drop (mV) at 4 mA | below 150 | 68.4 | 88.0 (fs_hot) | `signoff sim signoff/otp_column.toml program --corner tt` |
-| switch current from VPP (uA) | at most 500 | 0.031 | 0.045 (fs_hot) | same |
+| access time (ns) | at most 20 | 10.2 | 13.5 (ss_cold); 15.8 at 1.0 V | `make test` |
+| pulse cell current (uA), VDD 0 / 0.33 / 0.7 V | below 1 | 0.030 / 0.029 / 0.079 | 0.088 at 0.7 V (ss_cold) | `signoff sim signoff/otp_column.toml pulse --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --at vdd=0,0.33,0.7` |
+| program drop (mV) at 4 mA | below 150 | 68.4 | 88.0 (fs_hot) | `signoff sim signoff/otp_column.toml program --corner tt,ss_cold,ff_hot,sf_cold,fs_hot` |
+| switch current from VPP (uA) | at most 500 | 0.032 | 0.078 (ff_hot) | same |
 | read current (uA), one read every 100 ns | at most 80 | 25.3 | tt only | `signoff sim signoff/otp_column.toml idd --corner tt` |
+| trip_margin_narrow, stretch (kOhm) | 9 to 11 | 10.01 | missed: 8.79 (sf_cold), 11.08 (fs_hot) | trip, as above |
 
 The rows that are not met, or not built yet, are listed in `signoff/pending`, which `make test` prints.
 

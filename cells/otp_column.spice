@@ -9,12 +9,14 @@ xenable_shifter en en_hv trig_b vdd vss wl_shifter
 xswitch vpp vpp_col en_hv trig_b trig_fast ready wle vdd vss vpp_switch
 
 * read timing and word-line bootstrap
-xtimer rd pgm prog wle boost pre ref_on rwl wl_on sae vdd vss read_timer
+xtimer rd pgm prog wle boost pre ref_on wl_on sae vdd vss read_timer
 xboost boost boost_hv wlb vdd vss wlb_boost
 
 * reference, precharge and sense amplifier
 xreference_shifter ref_on ref_top vpp_col vdd vss wl_shifter
-xreference ref_top wlb rwl margin bl rbl vdd vss reference
+xreference_select wl_on margin normal_select margin_select margin_range vdd vss reference_select
+xreference ref_top wlb normal_select margin_select margin_range bl rbl vdd vss reference
+xdummy_bitline rbl vdd vss dummy_bitline
 xprecharge pre pgm prog bl rbl vdd vss precharge
 xsense sae bl rbl dout vdd vss sense_amp
 

@@ -1,5 +1,5 @@
 * Read timer: self-timed read window and strobe from the rising edge of rd
-.subckt read_timer rd pgm prog wle boost pre ref_on rwl wl_on sae vdd vss
+.subckt read_timer rd pgm prog wle boost pre ref_on wl_on sae vdd vss
 * read request, blocked in program mode
 xpgm_n pgm_b pgm vss vss sg13_lv_nmos w=0.5u l=0.13u
 xpgm_p pgm_b pgm vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -37,11 +37,13 @@ xdly_inv2_p dly_b_b dly_b vdd vdd sg13_lv_pmos w=1u l=0.13u
 xsae_n sae sae_b vss vss sg13_lv_nmos w=1u l=0.13u
 xsae_p sae sae_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* end of the read window, a few ns after sae, once the latch has resolved
+* end of the read window, about 3 to 5 ns after sae
+* The window must outlast the latch by at least 1 ns at every corner, because the cell and reference
+* currents hold the input difference until the latch has resolved; an RC tracks the strobe delay.
 xend_p end_top sae_b vdd vdd sg13_lv_pmos w=2u l=0.13u
-xend_r end_top end vss rppd w=0.5u l=60u b=0
+xend_r end_top end vss rppd w=0.5u l=90u b=0
 xend_n end sae_b vss vss sg13_lv_nmos w=1u l=0.13u
-xend_c end vss cap_cmim w=6u l=6u
+xend_c end vss cap_cmim w=8u l=8u
 xend_inv_n end_b end vss vss sg13_lv_nmos w=0.5u l=0.13u
 xend_inv_p end_b end vdd vdd sg13_lv_pmos w=1u l=0.13u
 
@@ -52,8 +54,6 @@ xwin_nc win_m2   wle   vss    vss sg13_lv_nmos w=1.5u l=0.13u
 xwin_pa window_b read  vdd vdd sg13_lv_pmos w=1u l=0.13u
 xwin_pb window_b end_b vdd vdd sg13_lv_pmos w=1u l=0.13u
 xwin_pc window_b wle   vdd vdd sg13_lv_pmos w=1u l=0.13u
-xrwl_n rwl window_b vss vss sg13_lv_nmos w=1u l=0.13u
-xrwl_p rwl window_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * program pulse: pgm and prog and wle
 xprog_na program_b pgm  prog_m1 vss sg13_lv_nmos w=1.5u l=0.13u
@@ -63,7 +63,7 @@ xprog_pa program_b pgm  vdd vdd sg13_lv_pmos w=1u l=0.13u
 xprog_pb program_b prog vdd vdd sg13_lv_pmos w=1u l=0.13u
 xprog_pc program_b wle  vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* wl_on = window or program pulse; drives 16 row gates
+* wl_on = window or program pulse; drives the 16 row gates and the two reference select gates
 xwl_na wl_on window_b  wl_mid vss sg13_lv_nmos w=2u l=0.13u
 xwl_nb wl_mid program_b vss   vss sg13_lv_nmos w=2u l=0.13u
 xwl_pa wl_on window_b  vdd vdd sg13_lv_pmos w=2u l=0.13u

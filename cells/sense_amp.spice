@@ -3,7 +3,7 @@
 xsae_inv_n sae_b sae vss vss sg13_lv_nmos w=1u l=0.13u
 xsae_inv_p sae_b sae vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* late strobe, about 1 ns after sae
+* late strobe, about 2 ns after sae
 xlate1_n late_a sae_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 xlate1_p late_a sae_b vdd vdd sg13_lv_pmos w=0.3u l=2u
 xlate2_n late_b late_a vss vss sg13_lv_nmos w=0.5u l=2u

@@ -1,6 +1,8 @@
 * VPP switch: transmission pair, ratioed gate inverter and trigger overrides
 .subckt vpp_switch vpp vpp_col en_hv trig_b trig_fast ready wle vdd vss
-* transmission pair: P4 about 22 Ohm at fs_hot with pg at 0 V; N4 only assists in read mode
+* transmission pair: P4 about 22 Ohm at fs_hot with pg at 0 V
+* N4 carries nothing in read mode, where its gate and both terminals sit at vdd; it helps only while
+* the pad is below about 2 V in program mode.
 xp4 vpp_col pg vpp vpp sg13_hv_pmos w=350u l=0.5u ng=35
 xn4 vpp_col en_hv vpp vss sg13_hv_nmos w=2u l=0.45u
 

@@ -20,10 +20,9 @@ vreset reset_n 0 pwl(0 0 300n 0 300.2n {vdd})
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)
 .model sequencers d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"]
 
-* one input of the column, driven through two kit inverters
+* one input of the column: the shell sends it inverted, and a kit inverter drives the column
 .subckt column_input in out vdd vss
-xfirst middle in vdd vss sg13g2_inv_1
-xsecond out middle vdd vss sg13g2_inv_2
+xdriver out in vdd vss sg13g2_inv_2
 .ends column_input
 
 * column with its input drivers; pgm and prog are held low
@@ -146,13 +145,18 @@ xfuse_b15 wlp_b15 fa_b15 antifuse r=30k
 .control
 * XSPICE would cut trtol to 1 for the whole circuit; 7 keeps the step control of the other benches
 set xtrtol=7
+* Currents below 0.1 nA and charges below 0.1 fC do not hold the step back. A 1 ns maximum step stopped
+* at ss_cold with a timestep too small as ready rose; 0.5 ns ran at every corner.
+option abstol=1e-10 vntol=1e-5 chgtol=1e-13
 save vdd done_a data_a0 data_a1 data_a2 data_a3 data_a4 data_a5 data_a6 data_a7 data_a8 data_a9
 + data_a10 data_a11 data_a12 data_a13 data_a14 data_a15 weak_a0 weak_a1 weak_a2 weak_a3 weak_a4
 + weak_a5 weak_a6 weak_a7 weak_a8 weak_a9 weak_a10 weak_a11 weak_a12 weak_a13 weak_a14 weak_a15
 + done_b data_b0 data_b1 data_b2 data_b3 data_b4 data_b5 data_b6 data_b7 data_b8 data_b9 data_b10
 + data_b11 data_b12 data_b13 data_b14 data_b15 weak_b0 weak_b1 weak_b2 weak_b3 weak_b4 weak_b5
 + weak_b6 weak_b7 weak_b8 weak_b9 weak_b10 weak_b11 weak_b12 weak_b13 weak_b14 weak_b15
-tran 0.2n 10u 0 0.2n
+* the run ends once both sequencers are done
+stop when v(done_a) > 0.5 when v(done_b) > 0.5
+tran 0.2n 8u 0 0.5n
 
 * every result bit as read at the end, one line each
 let last = length(time) - 1

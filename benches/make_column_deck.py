@@ -55,10 +55,9 @@ def deck():
         ".model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)",
         '.model sequencers d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"]',
         "",
-        "* one input of the column, driven through two kit inverters",
+        "* one input of the column: the shell sends it inverted, and a kit inverter drives the column",
         ".subckt column_input in out vdd vss",
-        "xfirst middle in vdd vss sg13g2_inv_1",
-        "xsecond out middle vdd vss sg13g2_inv_2",
+        "xdriver out in vdd vss sg13g2_inv_2",
         ".ends column_input",
         "",
         "* column with its input drivers; pgm and prog are held low",
@@ -99,8 +98,12 @@ def deck():
     lines.append(".control")
     lines.append("* XSPICE would cut trtol to 1 for the whole circuit; 7 keeps the step control of the other benches")
     lines.append("set xtrtol=7")
+    lines.append("* Currents below 0.1 nA and charges below 0.1 fC do not hold the step back. A 1 ns maximum step stopped")
+    lines.append("* at ss_cold with a timestep too small as ready rose; 0.5 ns ran at every corner.")
+    lines.append("option abstol=1e-10 vntol=1e-5 chgtol=1e-13")
     lines += wrapped("save vdd", names)
-    lines += ["tran 0.2n 10u 0 0.2n", "", "* every result bit as read at the end, one line each",
+    lines += ["* the run ends once both sequencers are done", "stop when v(done_a) > 0.5 when v(done_b) > 0.5",
+              "tran 0.2n 8u 0 0.5n", "", "* every result bit as read at the end, one line each",
               "let last = length(time) - 1", "let half = v(vdd)[last] / 2"]
     lines += wrapped("foreach name", names)
     lines += ["  let level = v($name)[last] gt half", '  echo "$name = $&level"', "end", ".endc", ".end"]

@@ -2,27 +2,26 @@ Four reads of the whole column with alternating data, both ranges, for the misma
 .include ../cells/otp_column.spice
 .include ../benches/antifuse.spice
 
-
-* supplies settled from the start, VPP tied to VDD
-vsupply supply 0 {vdd}
+* supplies ramped in 1 ns, VPP tied to VDD; the run starts from zero (uic), see the initial states below
+vsupply supply 0 pwl(0 0 1n {vdd})
 rsupply supply vdd 0.5
 rtie vdd vpp 1
 
-* column enabled at 2 ns; reads at 40, 110, 180 and 250 ns, each row set 20 ns ahead
+* column enabled at 2 ns; reads at 20, 70, 120 and 170 ns, each row set 15 ns ahead
 venable enable_in 0 pwl(0 0 2n 0 2.2n {vdd})
 renable enable_in en 1k
-vread read_in 0 pwl(0 0 40n 0 40.2n {vdd} 65n {vdd} 65.2n 0 110n 0 110.2n {vdd} 135n {vdd} 135.2n 0
-+ 180n 0 180.2n {vdd} 205n {vdd} 205.2n 0 250n 0 250.2n {vdd} 275n {vdd} 275.2n 0)
+vread read_in 0 pwl(0 0 20n 0 20.2n {vdd} 45n {vdd} 45.2n 0 70n 0 70.2n {vdd} 95n {vdd} 95.2n 0
++ 120n 0 120.2n {vdd} 145n {vdd} 145.2n 0 170n 0 170.2n {vdd} 195n {vdd} 195.2n 0)
 rread read_in rd 1k
-vrow0 row0_in 0 pwl(0 0 20n 0 20.2n {vdd} 75n {vdd} 75.2n 0)
+vrow0 row0_in 0 pwl(0 0 5n 0 5.2n {vdd} 50n {vdd} 50.2n 0)
 rrow0 row0_in row0 1k
-vrow1 row1_in 0 pwl(0 0 90n 0 90.2n {vdd} 145n {vdd} 145.2n 0)
+vrow1 row1_in 0 pwl(0 0 55n 0 55.2n {vdd} 100n {vdd} 100.2n 0)
 rrow1 row1_in row1 1k
-vrow2 row2_in 0 pwl(0 0 160n 0 160.2n {vdd} 215n {vdd} 215.2n 0)
+vrow2 row2_in 0 pwl(0 0 105n 0 105.2n {vdd} 150n {vdd} 150.2n 0)
 rrow2 row2_in row2 1k
-vrow3 row3_in 0 pwl(0 0 230n 0 230.2n {vdd} 285n {vdd} 285.2n 0)
+vrow3 row3_in 0 pwl(0 0 155n 0 155.2n {vdd} 200n {vdd} 200.2n 0)
 rrow3 row3_in row3 1k
-vmargin margin_in 0 pwl(0 0 150n 0 150.2n {vdd})
+vmargin margin_in 0 pwl(0 0 100n 0 100.2n {vdd})
 rmargin margin_in margin 1k
 rpgm pgm 0 1k
 rprog prog 0 1k
@@ -63,32 +62,53 @@ xfuse13 wlp13 fa13 antifuse r=1e12 leak=1u
 xfuse14 wlp14 fa14 antifuse r=1e12 leak=1u
 xfuse15 wlp15 fa15 antifuse r=1e12 leak=1u
 
-* dout starts low, so the first read (a 1) toggles it
+* initial states
+* We start the transient from zero rather than from an operating point. At -40 C the operating point of
+* some mismatch samples failed in gmin and source stepping and fell back to a transient one. The trigger
+* capacitor starts charged, so the 1 ns supply ramp does not fire the VPP clamp; wlb and its boost capacitor
+* start at vdd, their idle level, because wlb takes over 20 ns to charge through its hold switch at -40 C;
+* and the output latch starts with dout low, so the first read (a 1) toggles it. A capacitor's inner node
+* (.1, behind its series resistance) is set with its plate.
+.ic v(xcolumn.trig_b)={vdd} v(xcolumn.xclamp.xtrig_c.1)={vdd}
+.ic v(xcolumn.wlb)={vdd} v(xcolumn.xboost.xboost_cap.1)={vdd}
 .ic v(xcolumn.xsense.hold)=0 v(xcolumn.xsense.hold_b)={vdd}
 
 .control
-save v(vdd) v(rd) v(dout) v(ready) v(xcolumn.sae) v(xcolumn.bl) v(xcolumn.rbl) v(xcolumn.wlb)
-tran 0.2n 290n
+* Currents below 0.1 nA and charges below 0.1 fC do not hold the step back. The 0.2 ns maximum step stays,
+* because with 1 ns some samples stopped with a timestep too small at the boost and at the end of the window.
+option abstol=1e-10 vntol=1e-5 chgtol=1e-13
+save v(vdd) v(rd) v(dout) v(xcolumn.sae) v(xcolumn.bl) v(xcolumn.rbl) v(xcolumn.wlb)
+save v(wlp0) v(wlp1) v(xcolumn.wl0) v(xcolumn.wl1) v(xcolumn.wl2) v(xcolumn.wl3) v(xcolumn.normal_select) v(xcolumn.margin_select)
+tran 0.2n 200n 0 0.2n uic
 
-meas tran supply_level find v(vdd) at=1n
+meas tran supply_level find v(vdd) at=10n
 let half = 0.5 * supply_level
-meas tran ready_level find v(ready) at=39n
 
 * data just before each rd falls
-meas tran data1 find v(dout) at=64n
-meas tran data2 find v(dout) at=134n
-meas tran data3 find v(dout) at=204n
-meas tran data4 find v(dout) at=274n
+meas tran data1 find v(dout) at=44n
+meas tran data2 find v(dout) at=94n
+meas tran data3 find v(dout) at=144n
+meas tran data4 find v(dout) at=194n
 let misreads_normal = (data1 lt half) + (data2 gt half)
 let misreads_margin = (data3 lt half) + (data4 gt half)
 let misreads = misreads_normal + misreads_margin
 
-* bitline differential as sae crosses vdd/2, the worse data value of each range
+* bitline differential at sense time, the worse data value of each range
+* It is taken 0.5 ns before sae crosses vdd/2: the inputs are settled there and the latch has not kicked
+* back yet, whereas a time step that spans the strobe edge would blend the kickback into a value at the crossing.
 let bitline_diff = v(xcolumn.bl) - v(xcolumn.rbl)
-meas tran diff_programmed find bitline_diff when v(xcolumn.sae)=half rise=1
-meas tran diff_blank find bitline_diff when v(xcolumn.sae)=half rise=2
-meas tran diff_margin_programmed find bitline_diff when v(xcolumn.sae)=half rise=3
-meas tran diff_margin_weak find bitline_diff when v(xcolumn.sae)=half rise=4
+meas tran sense1 when v(xcolumn.sae)=half rise=1 td=20n
+meas tran sense2 when v(xcolumn.sae)=half rise=1 td=70n
+meas tran sense3 when v(xcolumn.sae)=half rise=1 td=120n
+meas tran sense4 when v(xcolumn.sae)=half rise=1 td=170n
+let probe = sense1 - 0.5n
+meas tran diff_programmed find bitline_diff at=$&probe
+let probe = sense2 - 0.5n
+meas tran diff_blank find bitline_diff at=$&probe
+let probe = sense3 - 0.5n
+meas tran diff_margin_programmed find bitline_diff at=$&probe
+let probe = sense4 - 0.5n
+meas tran diff_margin_weak find bitline_diff at=$&probe
 let bl_diff_mv = 1000 * diff_programmed
 if -diff_blank lt diff_programmed
   let bl_diff_mv = -1000 * diff_blank
@@ -99,13 +119,13 @@ if -diff_margin_weak lt diff_margin_programmed
 end
 
 * boosted wlb in the first read: level at sense time, rise time, and droop from its peak to the end of rd
-meas tran wlb_sense_v find v(xcolumn.wlb) when v(xcolumn.sae)=half rise=1
+meas tran wlb_sense_v find v(xcolumn.wlb) at=$&sense1
 let boost_level = 1.5 * supply_level
 let rd_to_boost = 100n
 meas tran rd_to_boost trig v(rd) val=half rise=1 targ v(xcolumn.wlb) val=boost_level rise=1
 let t_boost_ns = 1e9 * rd_to_boost
-meas tran wlb_peak max v(xcolumn.wlb) from=40n to=64n
-meas tran wlb_late find v(xcolumn.wlb) at=64n
+meas tran wlb_peak max v(xcolumn.wlb) from=20n to=44n
+meas tran wlb_late find v(xcolumn.wlb) at=44n
 let wlb_droop_mv = 1000 * (wlb_peak - wlb_late)
 
 * access: rd to dout at vdd/2; a read whose dout never moves keeps the 100 ns placeholder
@@ -114,11 +134,11 @@ let access2 = 100n
 let access3 = 100n
 let access4 = 100n
 let rd_to_sae = 100n
-meas tran access1 trig v(rd) val=half rise=1 targ v(dout) val=half rise=1 td=40n
-meas tran access2 trig v(rd) val=half rise=2 targ v(dout) val=half fall=1 td=110n
-meas tran access3 trig v(rd) val=half rise=3 targ v(dout) val=half rise=1 td=180n
-meas tran access4 trig v(rd) val=half rise=4 targ v(dout) val=half fall=1 td=250n
-meas tran rd_to_sae trig v(rd) val=half rise=1 targ v(xcolumn.sae) val=half rise=1
+meas tran access1 trig v(rd) val=half rise=1 targ v(dout) val=half rise=1 td=20n
+meas tran access2 trig v(rd) val=half rise=2 targ v(dout) val=half fall=1 td=70n
+meas tran access3 trig v(rd) val=half rise=3 targ v(dout) val=half rise=1 td=120n
+meas tran access4 trig v(rd) val=half rise=4 targ v(dout) val=half fall=1 td=170n
+meas tran rd_to_sae trig v(rd) val=half rise=1 targ v(xcolumn.sae) val=half rise=1 td=20n
 let t_access_ns = 1e9 * access1
 if access2 gt access1
   let t_access_ns = 1e9 * access2
@@ -131,6 +151,49 @@ if 1e9 * access4 gt t_access_ns
 end
 let t_sae_ns = 1e9 * rd_to_sae
 
+* read window after the latch: from dout at vdd/2 to the first fall of the selected wl or reference select
+* dout moves once the latch has resolved, so this is a lower bound of the time the latch keeps its inputs.
+meas tran latched1 when v(dout)=half rise=1 td=20n
+meas tran latched2 when v(dout)=half fall=1 td=70n
+meas tran latched3 when v(dout)=half rise=1 td=120n
+meas tran latched4 when v(dout)=half fall=1 td=170n
+meas tran cell_off1 when v(xcolumn.wl0)=half fall=1 td=20n
+meas tran cell_off2 when v(xcolumn.wl1)=half fall=1 td=70n
+meas tran cell_off3 when v(xcolumn.wl2)=half fall=1 td=120n
+meas tran cell_off4 when v(xcolumn.wl3)=half fall=1 td=170n
+meas tran reference_off1 when v(xcolumn.normal_select)=half fall=1 td=20n
+meas tran reference_off2 when v(xcolumn.normal_select)=half fall=1 td=70n
+meas tran reference_off3 when v(xcolumn.margin_select)=half fall=1 td=120n
+meas tran reference_off4 when v(xcolumn.margin_select)=half fall=1 td=170n
+let t_window_after_latch_ns = 1000
+let t_reference_cut_first_ns = -1000
+foreach read 1 2 3 4
+  let first_off = cell_off$read
+  if reference_off$read lt cell_off$read
+    let first_off = reference_off$read
+  end
+  let window = 1e9 * (first_off - latched$read)
+  if window lt t_window_after_latch_ns
+    let t_window_after_latch_ns = window
+  end
+  let lead = 1e9 * (cell_off$read - reference_off$read)
+  if lead gt t_reference_cut_first_ns
+    let t_reference_cut_first_ns = lead
+  end
+end
+
+* deselected word lines: from the row select's fall to wlp at vdd/2, the slower of rows 0 and 1
+* A word line still high when the run ends counts as falling at the end, 150 and 100 ns after its row.
+let wlp_fall1 = 200n
+let wlp_fall2 = 200n
+meas tran wlp_fall1 when v(wlp0)=half fall=1 td=50n
+meas tran wlp_fall2 when v(wlp1)=half fall=1 td=100n
+let t_wlp_fall_ns = 1e9 * (wlp_fall1 - 50n)
+if 1e9 * (wlp_fall2 - 100n) gt t_wlp_fall_ns
+  let t_wlp_fall_ns = 1e9 * (wlp_fall2 - 100n)
+end
+
 print misreads_normal misreads_margin misreads bl_diff_mv bl_diff_margin_mv t_access_ns t_sae_ns t_boost_ns wlb_droop_mv
+print t_window_after_latch_ns t_reference_cut_first_ns t_wlp_fall_ns
 .endc
 .end

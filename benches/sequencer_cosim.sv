@@ -17,7 +17,8 @@ module sequencer_cosim (
   wire en_a, rd_a, margin_a, en_b, rd_b, margin_b;
   wire [15:0] row_a, row_b;
 
-  otp_sequencer sequencer_a (
+  // The bench waits 20 clocks after ready, not the product's 200, which saves 3.6 us of simulated time a run.
+  otp_sequencer #(.WAIT_CYCLES(20)) sequencer_a (
       .clk      (inputs[0]),
       .rst_n    (inputs[1]),
       .ready    (inputs[2]),
@@ -31,7 +32,7 @@ module sequencer_cosim (
       .done     (done[0])
   );
 
-  otp_sequencer sequencer_b (
+  otp_sequencer #(.WAIT_CYCLES(20)) sequencer_b (
       .clk      (inputs[0]),
       .rst_n    (inputs[1]),
       .ready    (inputs[4]),
@@ -45,7 +46,8 @@ module sequencer_cosim (
       .done     (done[1])
   );
 
-  assign drive_a = {margin_a, rd_a, en_a, row_a};
-  assign drive_b = {margin_b, rd_b, en_b, row_b};
+  // inverted, because one kit inverter in the deck drives each column input
+  assign drive_a = ~{margin_a, rd_a, en_a, row_a};
+  assign drive_b = ~{margin_b, rd_b, en_b, row_b};
 
 endmodule

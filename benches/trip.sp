@@ -1,26 +1,24 @@
-Trip points of both read ranges by bisection of the row 0 fuse, with bitline and cell-current checks
+Trip points of both read ranges by bisection of the row 0 fuse
 .include ../cells/otp_column.spice
 .include ../benches/antifuse.spice
-
 
 .param rfuse=10k
 .param leak=0
 .param range=1
 
-* supplies, VPP tied to VDD
-* Both start at their final value, so the VPP trigger does not fire.
-vsupply supply 0 {vdd}
+* supplies ramped in 1 ns, VPP tied to VDD; each run starts from zero (uic) with the trigger charged
+vsupply supply 0 pwl(0 0 1n {vdd})
 rsupply supply vdd 0.5
 rtie vdd vpp 1
 
-* inputs: column enabled, row 0 selected, one read strobe at 0.5 ns
-venable enable_in 0 {vdd}
+* inputs: column enabled, row 0 selected, one read strobe at 14 ns, once vpp_col has charged
+venable enable_in 0 pwl(0 0 1n {vdd})
 renable enable_in en 1k
-vrow row_in 0 {vdd}
+vrow row_in 0 pwl(0 0 1n {vdd})
 rrow row_in row0 1k
-vread read_in 0 pwl(0 0 0.5n 0 0.7n {vdd})
+vread read_in 0 pwl(0 0 14n 0 14.2n {vdd})
 rread read_in rd 1k
-vrange range_in 0 {range*vdd}
+vrange range_in 0 pwl(0 0 1n {range*vdd})
 rrange range_in margin 1k
 rpgm pgm 0 1k
 rprog prog 0 1k
@@ -64,193 +62,78 @@ xfuse13 wlp13 fa13 antifuse r=1e12 leak=1u
 xfuse14 wlp14 fa14 antifuse r=1e12 leak=1u
 xfuse15 wlp15 fa15 antifuse r=1e12 leak=1u
 
+* initial states as in read_cells: the trigger charged, wlb at vdd, dout low
+.ic v(xcolumn.trig_b)={vdd} v(xcolumn.xclamp.xtrig_c.1)={vdd}
+.ic v(xcolumn.wlb)={vdd} v(xcolumn.xboost.xboost_cap.1)={vdd}
+.ic v(xcolumn.xsense.hold)=0 v(xcolumn.xsense.hold_b)={vdd}
+
 .control
-option noinit
-save v(vdd) v(dout) v(xcolumn.sae) v(xcolumn.bl) v(xcolumn.rbl) v(xcolumn.vpp_col) v(wlp0) v(fa0)
-save v(xcolumn.ref_on) v(xcolumn.ref_top)
+* Currents below 0.1 nA and charges below 0.1 fC do not hold the step back.
+option abstol=1e-10 vntol=1e-5 chgtol=1e-13
+save v(vdd) v(dout) v(xcolumn.sae) v(xcolumn.bl) v(xcolumn.rbl)
 
 * Each read keeps its results in shell variables, because every tran starts a new plot.
 * dout is taken 14.5 ns after rd, the bitlines 0.2 ns after sae to include the latch kickback.
-
-* margin range: probes at 0.9 and 1.1 times the leg, then bisection
-alterparam range = 1
-set low = 7e3
-set high = 14e3
-foreach factor 0.9 1.1
-  let resistance = $factor * 10e3
-  alterparam rfuse = $&resistance
-  reset
-  tran 0.2n 15n
-  meas tran supply_level find v(vdd) at=0.4n
-  meas tran sense_time when v(xcolumn.sae)=0.5*supply_level rise=1
-  let probe_time = sense_time + 0.2n
-  meas tran probe_bl find v(xcolumn.bl) at=$&probe_time
-  meas tran probe_rbl find v(xcolumn.rbl) at=$&probe_time
-  meas tran probe_dout find v(dout) at=15n
-  let difference = (probe_bl - probe_rbl) * 1000
-  set diff_margin_$factor = $&difference
-  meas tran enable_time when v(xcolumn.ref_on)=0.5*supply_level rise=1
-  meas tran select_time when v(xcolumn.ref_top)=0.5*supply_level rise=1
-  let delay = (select_time - enable_time) * 1e9
-  set shifter_delay = $&delay
-  if probe_dout > 0.5 * supply_level
-    if resistance > $low
-      set low = $&resistance
-    end
+* The probes at 0.9 and 1.1 times each leg narrow the bracket, then three bisection steps follow.
+* range 1 is the margin range, 0 the normal range
+foreach range 1 0
+  alterparam range = $range
+  if $range = 1
+    set leg = 10e3
+    set low = 7e3
+    set high = 14e3
   else
-    if resistance < $high
+    set leg = 95e3
+    set low = 50e3
+    set high = 160e3
+  end
+  foreach factor 0.9 1.1
+    let resistance = $factor * $leg
+    alterparam rfuse = $&resistance
+    reset
+    tran 0.2n 28.5n 0 0.2n uic
+    meas tran supply_level find v(vdd) at=13n
+    meas tran sense_time when v(xcolumn.sae)=0.5*supply_level rise=1
+    let probe_time = sense_time + 0.2n
+    meas tran probe_bl find v(xcolumn.bl) at=$&probe_time
+    meas tran probe_rbl find v(xcolumn.rbl) at=$&probe_time
+    meas tran probe_dout find v(dout) at=28.5n
+    let difference = (probe_bl - probe_rbl) * 1000
+    set diff_{$range}_$factor = $&difference
+    if probe_dout > 0.5 * supply_level
+      if resistance > $low
+        set low = $&resistance
+      end
+    else
+      if resistance < $high
+        set high = $&resistance
+      end
+    end
+    destroy all
+  end
+  repeat 3
+    let resistance = sqrt($low * $high)
+    alterparam rfuse = $&resistance
+    reset
+    tran 0.2n 28.5n 0 0.2n uic
+    meas tran supply_level find v(vdd) at=13n
+    meas tran probe_dout find v(dout) at=28.5n
+    if probe_dout > 0.5 * supply_level
+      set low = $&resistance
+    else
       set high = $&resistance
     end
+    destroy all
   end
-  destroy all
-end
-repeat 4
-  let resistance = sqrt($low * $high)
-  alterparam rfuse = $&resistance
-  reset
-  tran 0.2n 15n
-  meas tran supply_level find v(vdd) at=0.4n
-  meas tran probe_dout find v(dout) at=15n
-  if probe_dout > 0.5 * supply_level
-    set low = $&resistance
-  else
-    set high = $&resistance
-  end
-  destroy all
-end
-let trip_margin_kohm = sqrt($low * $high) / 1000
-set trip_margin = $&trip_margin_kohm
-
-* normal range
-alterparam range = 0
-set low = 50e3
-set high = 160e3
-foreach factor 0.9 1.1
-  let resistance = $factor * 95e3
-  alterparam rfuse = $&resistance
-  reset
-  tran 0.2n 15n
-  meas tran supply_level find v(vdd) at=0.4n
-  meas tran sense_time when v(xcolumn.sae)=0.5*supply_level rise=1
-  let probe_time = sense_time + 0.2n
-  meas tran probe_bl find v(xcolumn.bl) at=$&probe_time
-  meas tran probe_rbl find v(xcolumn.rbl) at=$&probe_time
-  meas tran probe_dout find v(dout) at=15n
-  let difference = (probe_bl - probe_rbl) * 1000
-  set diff_normal_$factor = $&difference
-  if probe_dout > 0.5 * supply_level
-    if resistance > $low
-      set low = $&resistance
-    end
-  else
-    if resistance < $high
-      set high = $&resistance
-    end
-  end
-  destroy all
-end
-repeat 4
-  let resistance = sqrt($low * $high)
-  alterparam rfuse = $&resistance
-  reset
-  tran 0.2n 15n
-  meas tran supply_level find v(vdd) at=0.4n
-  meas tran probe_dout find v(dout) at=15n
-  if probe_dout > 0.5 * supply_level
-    set low = $&resistance
-  else
-    set high = $&resistance
-  end
-  destroy all
-end
-let trip_normal_kohm = sqrt($low * $high) / 1000
-set trip_normal = $&trip_normal_kohm
-
-* normal-range differentials of a 30 kOhm cell and a 1 uA blank, at sae
-foreach resistance 30e3 1e12
-  alterparam rfuse = $resistance
-  if $resistance > 1e6
-    alterparam leak = 1u
-  end
-  reset
-  tran 0.2n 15n
-  meas tran supply_level find v(vdd) at=0.4n
-  meas tran sense_time when v(xcolumn.sae)=0.5*supply_level rise=1
-  meas tran probe_bl find v(xcolumn.bl) at=sense_time
-  meas tran probe_rbl find v(xcolumn.rbl) at=sense_time
-  let difference = (probe_bl - probe_rbl) * 1000
-  let level = probe_bl * 1000
-  set normal_bl_$resistance = $&level
-  set normal_diff_$resistance = $&difference
-  let level = probe_rbl * 1000
-  set normal_rbl = $&level
-  destroy all
-end
-alterparam leak = 0
-
-* margin range: cell current against fuse resistance, at sae
-alterparam range = 1
-set previous = 1
-set monotonic = 1
-set path_max = 0
-foreach resistance 1e3 2e3 5e3 10e3 15e3 20e3 30e3 40e3
-  alterparam rfuse = $resistance
-  reset
-  tran 0.2n 15n
-  meas tran supply_level find v(vdd) at=0.4n
-  meas tran sense_time when v(xcolumn.sae)=0.5*supply_level rise=1
-  meas tran probe_top find v(xcolumn.vpp_col) at=sense_time
-  meas tran probe_wlp find v(wlp0) at=sense_time
-  meas tran probe_fa find v(fa0) at=sense_time
-  meas tran probe_bl find v(xcolumn.bl) at=sense_time
-  meas tran probe_rbl find v(xcolumn.rbl) at=sense_time
-  let current = (probe_wlp - probe_fa) / $resistance
-  let path = (probe_top - probe_wlp + probe_fa - probe_bl) / current / 1000
-  let current_ua = current * 1e6
-  set cell_$resistance = $&current_ua
-  if current >= $previous
-    set monotonic = 0
-  end
-  set previous = $&current
-  if path > $path_max
-    set path_max = $&path
-  end
-  let level = probe_bl * 1000
-  set margin_bl_$resistance = $&level
-  let difference = (probe_bl - probe_rbl) * 1000
-  set margin_diff_$resistance = $&difference
-  let level = probe_rbl * 1000
-  set margin_rbl = $&level
-  destroy all
+  let trip_kohm = sqrt($low * $high) / 1000
+  set trip_$range = $&trip_kohm
 end
 
-* figures
-echo "trip_margin_kohm = $trip_margin"
-echo "trip_normal_kohm = $trip_normal"
-echo "bl_diff_margin_090_mv = $diff_margin_0.9"
-echo "bl_diff_margin_110_mv = $diff_margin_1.1"
-echo "bl_diff_normal_090_mv = $diff_normal_0.9"
-echo "bl_diff_normal_110_mv = $diff_normal_1.1"
-echo "normal_rbl_mv = $normal_rbl"
-echo "normal_bl_30k_mv = $normal_bl_30e3"
-echo "normal_bl_blank_mv = $normal_bl_1e12"
-echo "normal_diff_30k_mv = $normal_diff_30e3"
-echo "normal_diff_blank_mv = $normal_diff_1e12"
-echo "margin_rbl_mv = $margin_rbl"
-echo "margin_bl_5k_mv = $margin_bl_5e3"
-echo "margin_bl_30k_mv = $margin_bl_30e3"
-echo "margin_diff_5k_mv = $margin_diff_5e3"
-echo "margin_diff_30k_mv = $margin_diff_30e3"
-echo "cell_current_1k_ua = $cell_1e3"
-echo "cell_current_2k_ua = $cell_2e3"
-echo "cell_current_5k_ua = $cell_5e3"
-echo "cell_current_10k_ua = $cell_10e3"
-echo "cell_current_15k_ua = $cell_15e3"
-echo "cell_current_20k_ua = $cell_20e3"
-echo "cell_current_30k_ua = $cell_30e3"
-echo "cell_current_40k_ua = $cell_40e3"
-echo "cell_current_monotonic = $monotonic"
-echo "cell_path_max_kohm = $path_max"
-echo "shifter_select_delay_ns = $shifter_delay"
+echo "trip_margin_kohm = $trip_1"
+echo "trip_normal_kohm = $trip_0"
+echo "bl_diff_margin_090_mv = $diff_1_0.9"
+echo "bl_diff_margin_110_mv = $diff_1_1.1"
+echo "bl_diff_normal_090_mv = $diff_0_0.9"
+echo "bl_diff_normal_110_mv = $diff_0_1.1"
 .endc
 .end

@@ -2,7 +2,7 @@ Design notes
 ============
 
 Each note records a failure met while building the column, its cause and the fix. Figures come from
-``signoff sim`` runs of the schematic unless a note says a block-level deck made them.
+``signoff sim`` runs of the schematic unless a note says a block-level deck or an extracted layout made them.
 
 VPP path
 --------
@@ -53,6 +53,39 @@ Whole-column operating point at -40 C
    -40 C, and KLU reported a singular matrix there. A 1 TOhm shunt on every node (``rshunt`` in the
    project's simulator options) fixes it and moves no figure.
 
+Operating point of the mismatch runs
+   Some ``read_cells`` mismatch runs (tt samples 23, 24 and 27 among them) stopped at the operating point,
+   after gmin and source stepping failed and the transient operating point gave up. Rerunning sample 23 by
+   hand showed the first cause: the deck set an ``.ic`` on both latch nodes ``hold`` and ``hold_b``, and the
+   clamped pair defeated gmin stepping; with one node set, the operating point converged in dynamic gmin
+   stepping. At ss_cold, though, sample 4 still failed with every node at NaN, with the column enabled or not.
+   ``read_cells`` and ``trip`` now skip the operating point. The supplies ramp in 1 ns from zero (``uic``), with
+   the trigger capacitor and its inner plate node starting charged, so the ramp does not fire the VPP clamp,
+   and with the output latch set. 30 samples at ss_cold (1.08 V and 1.0 V) then ran without a failure, and
+   the runs take about half the time, because the operating point had cost about as much as the reads.
+
+Differential blended with the kickback
+   With ``reltol`` at 1e-3 the blank-cell differential at tt read 39 mV against 45.9 mV. A single 0.4 ns time
+   step spanned the strobe edge, and the value found at the ``sae`` crossing was interpolated between the
+   settled bitlines and the latch's kickback (both lines jump by 50 to 100 mV). The differential is now taken
+   0.5 ns before ``sae`` crosses vdd/2, where the inputs have settled and the latch has not kicked back, and
+   ``reltol`` stays at 1e-4. Looser ``abstol`` (0.1 nA), ``vntol`` and ``chgtol`` (0.1 fC) halve the cost and
+   move the differential by less than 0.01 mV and the access time by about 0.2 ns.
+
+Time steps of 1 ns stop at the boost
+   With a 1 ns maximum step, 8 of 30 ``read_cells`` samples at ss_cold stopped with a timestep too small,
+   always a few ns after ``rd`` rose (the boost) or near the end of the read window; ``method=trap`` failed 14
+   of 30. With a 0.2 ns maximum step all 30 ran. The column bench, whose quiet stretches dominate, runs with
+   0.5 ns: with 1 ns it stopped at ss_cold as ``ready`` rose.
+
+Read window raced the latch
+   The window used to end from a short RC after ``sae``, 0.3 ns after the latch resolved at fs_hot, and the
+   reference select (``rwl``, one inverter with two loads) fell 0.1 to 0.16 ns before the selected ``wl`` (a
+   NAND with 16 loads), so ``rbl`` collapsed first. The reference select gates now copy the row gate and hang on
+   ``wl_on`` beside the 16 row gates, and the end RC is 2.7 times longer. ``read_cells`` prints the time from
+   ``dout`` crossing vdd/2 to the first fall of the selected ``wl`` or the reference select
+   (``t_window_after_latch_ns``), and the lead of the reference over the cell (``t_reference_cut_first_ns``).
+
 Cell path and reference
 -----------------------
 
@@ -80,6 +113,33 @@ Stretch margin window out of reach untrimmed
    The margin trip is 8.79 kOhm at sf_cold and 11.08 kOhm at fs_hot. The spread is the rppd sheet
    (about 10 % either way) plus its temperature coefficient, a ratio of 1.26 against the 1.22 that the
    9 to 11 kOhm window allows, so no leg value meets both ends without a trim.
+
+Drawn blocks
+------------
+
+Precharge residue at release
+   When ``pre_bl`` falls, the ground and equaliser devices inject charge that pushes both bitlines 19 to
+   28 mV below ground, and the bitline loads drain it in about 0.1 ns. Measured 0.5 ns after ``pre`` starts to
+   fall, the residue was 6.1 to 8.0 mV on the extracted block, over the block's own 5 mV row. The residue is
+   common mode (the imbalance is 0.01 mV) and gone long before the strobe. The row now measures 0.5 ns after
+   ``pre`` crosses vdd/2, the usual reference, which gives 3.0 to 4.9 mV; the devices keep their sizes.
+
+Margin loads cannot share a centroid in ten slots
+   Five and five equal fingers have no common centroid in one uniform row of ten. The margin loads take eleven
+   slots with the middle one empty (A B B A B _ A A B A B), and both centroids fall on the axis.
+
+Offset sigma lower on the extracted sense amplifier
+   The sense amplifier's offset sigma is 2.9 to 4.1 mV on the extracted netlist and 5.0 to 5.5 mV on the
+   schematic (30 samples a corner). Each drawn finger is a device of its own in the extracted netlist and draws
+   its own mismatch, while the schematic's four-finger device draws once, so the kit's mismatch averages down.
+   The extracted figure is the physical one only if the kit's mismatch is meant per finger; the misread rows
+   hold with either, because the smallest mean differential at ss_cold is 32 mV.
+
+Moved out of the reference
+   The range decode and the two reference select gates are a leaf cell of their own (``reference_select``),
+   and the fourteen dummy cells of ``rbl`` are another (``dummy_bitline``). Both stay schematics, like the
+   bitcells and row gates they copy. The drawn ``reference`` holds the legs, their dummy segments, the replica
+   devices and the bitline loads.
 
 Logic and benches
 -----------------
@@ -122,6 +182,20 @@ Program bench stopped during the ramp at ss_cold
    With the default first step of 10 ns the program ramp stopped with "timestep too small" near 6 us at
    ss_cold ("trouble with node vdd"). A 1 ns first step with a 10 ns maximum runs at every corner and
    gives the same drop (77.8 mV at ss_cold) as a 2 ns step did.
+
+Pad-supplied enable shifter no longer fails the pulse
+   We planted the slip that the review's L1 describes (the enable shifter supplied from the pad instead of
+   ``trig_b``). ``en_hv`` then reached 1.0 V during the pulse at tt with VDD at 0.7 V, but the cells carried at
+   most 0.05 uA at tt, ff_hot and fs_hot: the clamp holds the pad near 1 V and the access gates stay off. The
+   planted circuit fault therefore removes the access-gate hold instead, which gives 1.5 to 4.3 uA at 0.7 V.
+
+Benches over their CPU budget
+   ``trip`` took 149 s a corner, 22 transient runs each with its own operating point. The cell-current sweep
+   moved to a bench of its own (``cell_path``, five points), each trip search takes two probes and three
+   bisection steps, and every run starts from zero; ``trip`` now takes about 52 s at tt and ``cell_path`` 25 s.
+   The column bench took 22 CPU minutes at tt: it now waits 20 clocks after ``ready`` in place of 200, stops
+   once both sequencers are done, drives each input through one kit inverter, and runs with a 0.5 ns maximum
+   step.
 
 Open: idd at sf_cold
    The idd bench stops with "timestep too small" at 0.94 us at sf_cold. Its row is judged at tt only, so

@@ -44,8 +44,16 @@ signoff: rtl layout
 
 # crossings of the specified ranges, by hand and outside CI; the figures go to doc/records
 crossings: rtl layout
+	status=0; \
 	$(SIGNOFF) sim signoff/crossings/otp_column_crossings.toml read_cells trip cell_path pulse program \
-	    --corner $(CROSSINGS) --samples 0 --out build/crossings
+	    --corner $(CROSSINGS) --samples 0 --out build/crossings/column || status=1; \
+	$(SIGNOFF) sim signoff/crossings/sense_amp_crossings.toml sense_offset --corner $(CROSSINGS) --samples 0 \
+	    --out build/crossings/sense_amp || status=1; \
+	$(SIGNOFF) sim signoff/crossings/precharge_crossings.toml release --corner $(CROSSINGS) \
+	    --out build/crossings/precharge || status=1; \
+	$(SIGNOFF) sim signoff/crossings/reference_crossings.toml leg --corner $(CROSSINGS) \
+	    --out build/crossings/reference || status=1; \
+	exit $$status
 
 test: unit pending signoff
 

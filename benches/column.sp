@@ -145,8 +145,8 @@ xfuse_b15 wlp_b15 fa_b15 antifuse r=30k
 .control
 * XSPICE would cut trtol to 1 for the whole circuit; 7 keeps the step control of the other benches
 set xtrtol=7
-* Currents below 0.1 nA and charges below 0.1 fC do not hold the step back. A 1 ns maximum step stopped
-* at ss_cold with a timestep too small as ready rose; 0.5 ns ran at every corner.
+* Currents below 0.1 nA and charges below 0.1 fC do not hold the step back. The maximum step stays at
+* 0.2 ns: with 0.4, 0.5 and 1 ns the run stopped at ss_cold with a timestep too small.
 option abstol=1e-10 vntol=1e-5 chgtol=1e-13
 save vdd done_a data_a0 data_a1 data_a2 data_a3 data_a4 data_a5 data_a6 data_a7 data_a8 data_a9
 + data_a10 data_a11 data_a12 data_a13 data_a14 data_a15 weak_a0 weak_a1 weak_a2 weak_a3 weak_a4
@@ -156,7 +156,7 @@ save vdd done_a data_a0 data_a1 data_a2 data_a3 data_a4 data_a5 data_a6 data_a7 
 + weak_b6 weak_b7 weak_b8 weak_b9 weak_b10 weak_b11 weak_b12 weak_b13 weak_b14 weak_b15
 * the run ends once both sequencers are done
 stop when v(done_a) > 0.5 when v(done_b) > 0.5
-tran 0.2n 8u 0 0.5n
+tran 0.2n 8u 0 0.2n
 
 * every result bit as read at the end, one line each
 let last = length(time) - 1

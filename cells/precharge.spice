@@ -9,9 +9,9 @@ xbl_nor_pa pre_bl_mid pre_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 xbl_nor_pb pre_bl pgm pre_bl_mid vdd sg13_lv_pmos w=2u l=0.13u
 
 * ground and equalize
-xground_bl  bl  pre_bl vss vss sg13_lv_nmos w=1u l=0.13u
-xground_rbl rbl pre_bl vss vss sg13_lv_nmos w=1u l=0.13u
-xequalize   bl  pre_bl rbl vss sg13_lv_nmos w=1u l=0.13u
+xground_bl  bl  pre_bl vss vss sg13_lv_nmos w=0.5u l=0.13u
+xground_rbl rbl pre_bl vss vss sg13_lv_nmos w=0.5u l=0.13u
+xequalize   bl  pre_bl rbl vss sg13_lv_nmos w=0.5u l=0.13u
 
 * program enable: pgm and prog
 xdrive_na drive_b pgm  drive_mid vss sg13_lv_nmos w=1u l=0.13u

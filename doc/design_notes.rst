@@ -75,8 +75,9 @@ Differential blended with the kickback
 Time steps of 1 ns stop at the boost
    With a 1 ns maximum step, 8 of 30 ``read_cells`` samples at ss_cold stopped with a timestep too small,
    always a few ns after ``rd`` rose (the boost) or near the end of the read window; ``method=trap`` failed 14
-   of 30. With a 0.2 ns maximum step all 30 ran. The column bench, whose quiet stretches dominate, runs with
-   0.5 ns: with 1 ns it stopped at ss_cold as ``ready`` rose.
+   of 30. With a 0.2 ns maximum step all 30 ran. The column bench keeps 0.2 ns too: at ss_cold it stopped
+   with 1, 0.5 and 0.4 ns, at 2.0, 3.8 and 4.6 us, and ran with 0.3 ns (446 CPU s) and 0.2 ns (511 CPU s).
+   We keep the step that has run at every corner.
 
 Read window raced the latch
    The window used to end from a short RC after ``sae``, 0.3 ns after the latch resolved at fs_hot, and the
@@ -121,8 +122,12 @@ Precharge residue at release
    When ``pre_bl`` falls, the ground and equaliser devices inject charge that pushes both bitlines 19 to
    28 mV below ground, and the bitline loads drain it in about 0.1 ns. Measured 0.5 ns after ``pre`` starts to
    fall, the residue was 6.1 to 8.0 mV on the extracted block, over the block's own 5 mV row. The residue is
-   common mode (the imbalance is 0.01 mV) and gone long before the strobe. The row now measures 0.5 ns after
-   ``pre`` crosses vdd/2, the usual reference, which gives 3.0 to 4.9 mV; the devices keep their sizes.
+   common mode (the imbalance is 0.01 mV) and gone long before the strobe, so the row now measures 0.5 ns
+   after ``pre`` crosses vdd/2, the usual reference: 3.0 to 4.9 mV. At the crossings the residue then missed
+   again, 8.6 mV at ss and 105 C and 6.0 mV at ff, 105 C and 1.08 V with slow passives. We halved the ground
+   and equaliser devices to 0.5 um, which still ground a 300 mV bitline within a few ns: the residue is 1.5
+   to 2.7 mV at the three corners and at most 4.5 mV (ss, 105 C) at the crossings. The precharge
+   configuration keeps that crossing as a corner of its own.
 
 Margin loads cannot share a centroid in ten slots
    Five and five equal fingers have no common centroid in one uniform row of ten. The margin loads take eleven
@@ -193,9 +198,11 @@ Benches over their CPU budget
    ``trip`` took 149 s a corner, 22 transient runs each with its own operating point. The cell-current sweep
    moved to a bench of its own (``cell_path``, five points), each trip search takes two probes and three
    bisection steps, and every run starts from zero; ``trip`` now takes about 52 s at tt and ``cell_path`` 25 s.
-   The column bench took 22 CPU minutes at tt: it now waits 20 clocks after ``ready`` in place of 200, stops
-   once both sequencers are done, drives each input through one kit inverter, and runs with a 0.5 ns maximum
-   step.
+   The column bench took 22 CPU minutes at tt, against a budget of 6. Three attempts, all at the schematic:
+   looser current and charge tolerances with a 20-clock wait after ``ready`` in place of 200 (11 minutes at
+   tt), a larger maximum step (stopped at ss_cold, see above), and a stop once both sequencers are done with
+   one kit inverter in place of two on each input (8.5 minutes at ss_cold). The budget is still missed and
+   stands in the pending list.
 
 Open: idd at sf_cold
    The idd bench stops with "timestep too small" at 0.94 us at sf_cold. Its row is judged at tt only, so

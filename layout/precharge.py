@@ -55,7 +55,7 @@ def main():
     top = layout.create_cell("precharge")
 
     # ground, equalise: vss | bl | rbl | vss under one gate net, mirrored about the equaliser
-    chain = kit.pcell(layout, "nmos", w="3u", l="0.13u", ng="3")
+    chain = kit.pcell(layout, "nmos", w="1.5u", l="0.13u", ng="3")
     chain_x = -1.5 * PITCH - COLUMN
     kit.place(top, chain, chain_x, CHAIN)
     kit.box(top, kit.GATPOLY, gate(chain_x, 0) - 0.065, CHAIN - 0.5, gate(chain_x, 2) + 0.065, CHAIN - 0.1)

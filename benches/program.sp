@@ -79,8 +79,9 @@ xfuse15 top15 fa15 antifuse r=1e12 leak=1u
 save vpp xcolumn.vpp_col xcolumn.trig_b i(vpad) i(vload_sense) i(vsense0) i(vsense1) i(vsense2)
 + i(vsense3) i(vsense4) i(vsense5) i(vsense6) i(vsense7) i(vsense8) i(vsense9) i(vsense10)
 + i(vsense11) i(vsense12) i(vsense13) i(vsense14) i(vsense15)
-* A 1 ns first step: with the default 10 ns one the ramp stops at ss_cold with a timestep too small near 6 us.
-tran 1n 27u 0 10n
+* A 0.5 ns first step: with the default 10 ns one, and later with 1 ns, the ramp stopped at ss_cold with a
+* timestep too small near 6 us.
+tran 0.5n 27u 0 10n
 
 * prog low, VPP settled
 meas tran pad_current find i(vpad) at=23.9u

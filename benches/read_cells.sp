@@ -7,6 +7,10 @@ vsupply supply 0 pwl(0 0 1n {vdd})
 rsupply supply vdd 0.5
 rtie vdd vpp 1
 
+* Decoupling of the supply, as the chip has beside the column. Without it, vdd took the whole kickback of
+* the strobe and the boost, and some samples at ff_hot stopped there with a timestep too small.
+cdecouple vdd 0 10p
+
 * column enabled at 2 ns; reads at 20, 70, 120 and 170 ns, each row set 15 ns ahead
 venable enable_in 0 pwl(0 0 2n 0 2.2n {vdd})
 renable enable_in en 1k
@@ -74,9 +78,10 @@ xfuse15 wlp15 fa15 antifuse r=1e12 leak=1u
 .ic v(xcolumn.xsense.hold)=0 v(xcolumn.xsense.hold_b)={vdd}
 
 .control
-* Currents below 0.1 nA and charges below 0.1 fC do not hold the step back. The 0.2 ns maximum step stays,
-* because with 1 ns some samples stopped with a timestep too small at the boost and at the end of the window.
-option abstol=1e-10 vntol=1e-5 chgtol=1e-13
+* Currents below 0.1 nA and charges below 0.05 fC do not hold the step back. The 0.2 ns maximum step stays,
+* because with 1 ns some samples stopped with a timestep too small at the boost and at the end of the window,
+* and so does the charge tolerance: at 0.1 fC 3 of 150 samples at ff_hot stopped at the strobe.
+option abstol=1e-10 vntol=1e-5 chgtol=5e-14
 save v(vdd) v(rd) v(dout) v(xcolumn.sae) v(xcolumn.bl) v(xcolumn.rbl) v(xcolumn.wlb)
 save v(wlp0) v(wlp1) v(xcolumn.wl0) v(xcolumn.wl1) v(xcolumn.wl2) v(xcolumn.wl3) v(xcolumn.normal_select) v(xcolumn.margin_select)
 tran 0.2n 200n 0 0.2n uic

@@ -79,6 +79,20 @@ Time steps of 1 ns stop at the boost
    with 1, 0.5 and 0.4 ns, at 2.0, 3.8 and 4.6 us, and ran with 0.3 ns (446 CPU s) and 0.2 ns (511 CPU s).
    We keep the step that has run at every corner.
 
+Mismatch runs stopped at the strobe at ff_hot
+   In the first whole CI run after these changes, 3 of the 150 ``read_cells`` runs at ff_hot (1.08 V and
+   1.0 V) stopped with a timestep too small at the strobe or the boost, "trouble with node vdd". The charge
+   tolerance of 0.1 fC caused it: the same samples ran with the kit's default. Halving it (0.05 fC) mended
+   those three, but 2 of 30 samples at ff_hot and 1.0 V still stopped. The bench's supply had no decoupling,
+   so vdd took the strobe's and the boost's current steps through 0.5 Ohm alone. With 10 pF on vdd, as a
+   chip has beside the column, and 0.05 fC, all 120 samples at ff_hot and ss_cold ran, at about 15 CPU s
+   a sample.
+
+Program bench stopped during the ramp again
+   The same CI run stopped the program bench at ss_cold near 6.1 us, as the first cut once did, although its
+   first step was 1 ns. A 0.5 ns first step runs at all five corners and gives the same drop (77.8 mV at
+   ss_cold).
+
 Read window raced the latch
    The window used to end from a short RC after ``sae``, 0.3 ns after the latch resolved at fs_hot, and the
    reference select (``rwl``, one inverter with two loads) fell 0.1 to 0.16 ns before the selected ``wl`` (a

@@ -59,16 +59,24 @@ The rows that are not met, or not built yet, are listed in `signoff/pending`, wh
 ## Running it
 
 On a fresh machine of the project's kind (ngspice 45 with the d_cosim Icarus support, Icarus Verilog, the
-IHP SG13G2 kit in `$PDK_ROOT` and the `signoff` command):
+IHP SG13G2 kit in `$PDK_ROOT`, a Python with the `klayout` module in `$PYTHON_EXE` and the `signoff`
+command):
 
 | Command | What it does |
 |---|---|
 | `make column` | the main job: the whole column and its sequencer at tt, and a table of the bits read against the bits written |
 | `make test` | the tests: unit tests of the bench measurements, the open items, then `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws the sense amplifier, precharge and reference into `build/layout/` |
+| `make plots` | the pictures of the drawn blocks in `doc/images/` |
+| `make crossings` | the shortest benches at the crossings of the specified ranges, outside CI (record in `doc/records/crossings.txt`) |
 
 `signoff` is the project's sign-off tool and must be installed; the project does not write or wrap its
 checks. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list.
+
+The column bench's sequencers wait 20 clocks after `ready` rather than the product's 200
+(`WAIT_CYCLES`), which keeps the run short; the power-up case, with `ready` held low by the trigger,
+is unchanged.
 
 ## Ports
 
@@ -92,8 +100,9 @@ The sequencer's weak-bit output is named `weak_bits`, because `weak` is a keywor
 | Folder | Contents |
 |---|---|
 | `cells/` | one block a file, and the top `otp_column.spice` |
+| `layout/` | the drawing scripts of the three drawn blocks, their shared helpers and the picture script |
 | `benches/` | ngspice benches, the anti-fuse bench model, the sequencer's co-simulation shell and the measurement of the column bench |
 | `rtl/` | the boot sequencer |
-| `signoff/` | the project's configuration, the copy of the locked limits and the list of open items |
-| `doc/` | the design review table and the design notes |
-| `tests/` | unit tests of the measurements, with their cases |
+| `signoff/` | the column's configuration, the copy of the locked limits, one configuration per drawn block, the list of open items, and the crossing configurations run by hand |
+| `doc/` | the design review table, the design notes, recorded runs and the layout pictures |
+| `tests/` | unit tests of the measurements with their cases, and the planted faults |

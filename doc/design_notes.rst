@@ -141,7 +141,10 @@ Precharge residue at release
    again, 8.6 mV at ss and 105 C and 6.0 mV at ff, 105 C and 1.08 V with slow passives. We halved the ground
    and equaliser devices to 0.5 um, which still ground a 300 mV bitline within a few ns: the residue is 1.5
    to 2.7 mV at the three corners and at most 4.5 mV (ss, 105 C) at the crossings. The precharge
-   configuration keeps that crossing as a corner of its own.
+   configuration keeps that crossing as a corner of its own. The first whole CI run after the change failed
+   the block's LVS: with the narrower fingers the Metal1 stripes above the ground devices no longer reached
+   them, and the vss bar of the program driver met its net only through the substrate. The stripes now
+   start from the finger width.
 
 Margin loads cannot share a centroid in ten slots
    Five and five equal fingers have no common centroid in one uniform row of ten. The margin loads take eleven
@@ -214,7 +217,7 @@ Benches over their CPU budget
    bisection steps, and every run starts from zero; ``trip`` now takes about 52 s at tt and ``cell_path`` 25 s.
    The column bench took 22 CPU minutes at tt, against a budget of 6. Three attempts, all at the schematic:
    looser current and charge tolerances with a 20-clock wait after ``ready`` in place of 200 (11 minutes at
-   tt), a larger maximum step (stopped at ss_cold, see above), and a stop once both sequencers are done with
+   tt, and 8 clocks later), a larger maximum step (stopped at ss_cold, see above), and a stop once both sequencers are done with
    one kit inverter in place of two on each input (8.5 minutes at ss_cold). The budget is still missed and
    stands in the pending list.
 

@@ -20,9 +20,9 @@ Serious findings
      - With ``wlb`` at vdd the hv blocking device has about 0.2 V of overdrive at ss_cold and sf_cold,
        saturates near 48 uA, and the margin range cannot tell 5 kOhm from 10 kOhm.
      - ``wlb`` is bootstrapped to about 1.8 vdd during a read by a cmim (block ``wlb_boost``).
-     - Bench ``read_cells`` (rows misread_margin), margin-range differential +68.8 / -68.9 mV (5 kOhm / 30 kOhm); bench ``trip`` prints the
-       cell current from 1 to 40 kOhm: 208.8, 194.7, 142.0, 91.1, 66.3, 52.0, 36.3 and 27.9 uA, monotonic
-       (``cell_current_monotonic`` = 1, also at the other four corners).
+     - Bench ``read_cells`` (rows misread_margin), margin-range differential +68.8 / -68.9 mV (5 kOhm / 30 kOhm); bench ``cell_path``
+       (row cell_current_monotonic) prints the cell current at 1, 3, 10, 20 and 40 kOhm: 208.6 to 27.8 uA at
+       tt, falling at every step at all five corners and at the four crossings.
    * - O2
      - Latch kickback onto unequal bitlines (``bl`` about 30 fF, ``rbl`` about 8 fF) gives tens of mV of
        systematic offset and moves the trips by several kOhm.
@@ -65,7 +65,48 @@ Cases from the second review
        amplifier, precharge and reference, but ``read_cells`` simulates their schematics and the
        configuration of kind models would judge those rows on the schematic. A drawn leg's capacitance or
        unequal latch wiring costing 25 mV at ``sae`` would use up the blank-cell differential unseen.
-     - Holds for the plan. Not built yet: the three blocks are not drawn. Each has a row on the pending
-       list saying that misread_normal, misread_margin, bl_diff_mean, the goal bl_diff_5sigma_mv and
-       access_time stay judged on the schematic until the block has its own analog configuration and
-       ``read_cells`` simulates its extracted netlist.
+     - Fixed. The sense amplifier, precharge and reference are drawn by ``layout/*.py``, each with its own
+       configuration of kind analog (DRC, LVS, extraction and one row on the block alone), and every bench
+       of the column simulates their extracted netlists. The wiring capacitance of ``bl`` and ``rbl`` agrees
+       within 1 % in the sense amplifier (6.38 / 6.33 fF) and precharge (1.42 / 1.42 fF); in the reference
+       ``rbl`` carries 0.44 fF more (5.79 / 5.35 fF), inside the replica access devices.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by, and figure
+   * - F1
+     - Some mismatch runs of ``read_cells`` (3 of 30 at tt) stopped at the operating point after gmin and
+       source stepping failed.
+     - The deck set both nodes of the output latch, which defeated gmin stepping; at -40 C the operating
+       point still failed with every node at NaN. ``read_cells`` and ``trip`` now start from zero with the
+       supplies ramped in 1 ns and the trigger, ``wlb`` and the output latch set, so no operating point is
+       solved. The supply has 10 pF of decoupling and the charge tolerance is 0.05 fC, after 3 runs at
+       ff_hot stopped at the strobe with 0.1 fC and no decoupling.
+     - Rows misread_normal, misread_margin and misread_low_supply (300 runs of ``read_cells`` in CI): 0 runs
+       failed, 0 misreads; ``doc/records/operating_point.txt`` counts the runs whose log shows a transient
+       operating point: 0.
+   * - F2
+     - CI took about 270 CPU minutes, past what a 2-core machine can land in 120 minutes.
+     - The column bench waits 8 clocks after ``ready``, stops once both sequencers are done and drives
+       each input through one kit inverter; ``read_cells`` reads four cells in 200 ns with no operating
+       point; ``trip`` splits off ``cell_path``; ``pulse`` takes a 0.5 ns maximum step.
+     - The whole ``.ci/run`` on a clean clone, its user and system time in ``doc/records/ci_time.txt``.
+       The column bench (about 8.5 CPU minutes a corner) and ``read_cells`` (about 15 CPU s a sample) are
+       still over their own budgets of 6 minutes and 12 s, and stand in the pending list.
+   * - F3
+     - The read window closed 0.33 ns after the latch resolved at fs_hot, and the reference select fell
+       0.1 to 0.16 ns before the selected ``wl``.
+     - The reference select gates copy the row gate and hang on ``wl_on``; the end of the window is an RC
+       2.7 times longer, so the window closes 3.6 to 6.2 ns after ``sae`` over the five corners, after the
+       late strobe (1.7 to 2.8 ns after ``sae`` in the review's runs), which is kept.
+     - Row read_window_after_latch (project's own, at least 1 ns): 2.23 ns at ff_hot, the worst of five
+       corners, from ``dout`` crossing vdd/2, which comes after the latch has resolved; the reference falls
+       at most 0.004 ns before the cell (``t_reference_cut_first_ns``).

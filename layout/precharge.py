@@ -21,6 +21,7 @@ TRACKS = (P_TOP + 0.32, P_TOP + 0.80, P_TOP + 1.28)
 N_BOTTOM = P_TOP + 1.65
 VSS_RAIL = (N_BOTTOM + 1.4, N_BOTTOM + 1.8)
 CHAIN = VSS_RAIL[1] + 0.8
+CHAIN_FINGER = 0.5
 BAR = (CHAIN + 1.4, CHAIN + 1.8)
 STRIP = CHAIN + 2.2
 STRAP = STRIP + 2.33
@@ -55,7 +56,7 @@ def main():
     top = layout.create_cell("precharge")
 
     # ground, equalise: vss | bl | rbl | vss under one gate net, mirrored about the equaliser
-    chain = kit.pcell(layout, "nmos", w="1.5u", l="0.13u", ng="3")
+    chain = kit.pcell(layout, "nmos", w=f"{3 * CHAIN_FINGER:g}u", l="0.13u", ng="3")
     chain_x = -1.5 * PITCH - COLUMN
     kit.place(top, chain, chain_x, CHAIN)
     kit.box(top, kit.GATPOLY, gate(chain_x, 0) - 0.065, CHAIN - 0.5, gate(chain_x, 2) + 0.065, CHAIN - 0.1)
@@ -78,17 +79,17 @@ def main():
     for x in (column(strip_x, 0), column(strip_x, 2), column(strip_x, 4)):
         stripe(top, x, BAR[1] - 0.1, STRIP)
     for x in (column(chain_x, 0), column(chain_x, 3)):
-        stripe(top, x, CHAIN + 0.9, BAR[0] + 0.1)
+        stripe(top, x, CHAIN + CHAIN_FINGER - 0.1, BAR[0] + 0.1)
         stripe(top, x, VSS_RAIL[1] - 0.1, CHAIN + 0.1)
 
     # bitlines on Metal2, mirror images, out at the top
     for sign, name in ((-1, "bl"), (1, "rbl")):
         chain_drain = sign * (0.5 * PITCH)
         strip_drain = sign * PITCH
-        kit.via1(top, chain_drain, CHAIN + 0.5)
+        kit.via1(top, chain_drain, CHAIN + CHAIN_FINGER / 2)
         kit.via1(top, strip_drain, STRIP + 1.0)
         jog = (BAR[0] + BAR[1]) / 2
-        wire(top, kit.METAL2, [(chain_drain, CHAIN + 0.5), (chain_drain, jog), (strip_drain, jog),
+        wire(top, kit.METAL2, [(chain_drain, CHAIN + CHAIN_FINGER / 2), (chain_drain, jog), (strip_drain, jog),
                                (strip_drain, TOP - 0.4)], 0.24)
         kit.pin(top, kit.METAL2, name, strip_drain - 0.12, TOP - 0.4, strip_drain + 0.12, TOP)
 

@@ -10,7 +10,8 @@ for Solving OTP Memory Falsely Programmed Issues" (Section III): a gate-driven c
 also shuts the VPP switch and the access gates, so a fast edge on VPP never reaches the cells while a
 program ramp of 20 us or more passes.
 
-Circuits are hand-written ngspice subcircuits in `cells/`, one block a file; the boot sequencer is
+Circuits are hand-written ngspice subcircuits in `cells/`, one block a file. The sense amplifier, precharge and
+reference are also drawn, by the scripts in `layout/`, and simulated extracted. The boot sequencer is
 SystemVerilog in `rtl/`.
 
 ## Block diagram
@@ -37,22 +38,50 @@ SystemVerilog in `rtl/`.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from the `signoff sim` command named
-beside it or from `make test`, which runs every row at every corner it names, with the mismatch samples.
+Every figure below comes from the whole CI run on a clean clone (`make test`, which runs every row at every
+corner it names, with the mismatch samples), unless the last column names another run. In the column's
+benches the sense amplifier, precharge and reference are their extracted layouts (Magic, capacitance only)
+and every other block is its schematic; signoff labels such rows "on the schematic", because not every
+cell is drawn. The drawn blocks' own rows are extracted throughout.
 
-| Row or budget | Limit | Figure at tt | Worst corner run | Run |
+| Row or budget | Limit | Figure at tt | Worst of the five corners | Netlist |
 |---|---|---|---|---|
-| read_tt / read_corners: bits correct, two patterns, both ranges | 96 | 96 | 96 at all five corners | `signoff sim signoff/otp_column.toml column --corner tt,ss_cold,ff_hot,sf_cold,fs_hot` |
-| misread_normal, misread_margin (30 samples, five corners, 1.08 V) | 0 | 0 | 0 in every run that completed; 8 of 150 runs stop at their operating point (pending) | `make test` |
-| bl_diff_mean at ss_cold (mV); goal mean minus 5 sigma | above 0 | 45.9 (one run at tt) | 32.1, sigma 0.27, goal 30.8 | `make test` |
-| trip_margin (kOhm) | 8 to 13 | 10.01 | 8.79 (sf_cold), 11.08 (fs_hot) | `signoff sim signoff/otp_column.toml trip --corner tt,ss_cold,ff_hot,sf_cold,fs_hot` |
-| trip_normal (kOhm) | 60 to 150 | 95.1 | 86.0 (sf_cold), 105.9 (ss_cold, fs_hot) | same |
-| access time (ns) | at most 20 | 10.2 | 13.5 (ss_cold); 15.8 at 1.0 V | `make test` |
-| pulse cell current (uA), VDD 0 / 0.33 / 0.7 V | below 1 | 0.030 / 0.029 / 0.079 | 0.088 at 0.7 V (ss_cold) | `signoff sim signoff/otp_column.toml pulse --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --at vdd=0,0.33,0.7` |
-| program drop (mV) at 4 mA | below 150 | 68.4 | 88.0 (fs_hot) | `signoff sim signoff/otp_column.toml program --corner tt,ss_cold,ff_hot,sf_cold,fs_hot` |
-| switch current from VPP (uA) | at most 500 | 0.032 | 0.078 (ff_hot) | same |
-| read current (uA), one read every 100 ns | at most 80 | 25.3 | tt only | `signoff sim signoff/otp_column.toml idd --corner tt` |
-| trip_margin_narrow, stretch (kOhm) | 9 to 11 | 10.01 | missed: 8.79 (sf_cold), 11.08 (fs_hot) | trip, as above |
+| read_tt / read_corners: bits correct, two patterns, both ranges | 96 | 96 | 96 at every corner | three blocks extracted |
+| misread_normal, misread_margin (30 samples, five corners, 1.08 V) | 0 | 0 | 0 in all 300 runs; no run failed | three blocks extracted |
+| misread_low_supply, stretch (30 samples, five corners, 1.0 V) | 0 | 0 | 0 | three blocks extracted |
+| bl_diff_mean at ss_cold (mV); goal mean minus 5 sigma | above 0 | 45.9 (nominal) | mean 32.05, sigma 0.28, goal 30.63 | three blocks extracted |
+| access_time (ns) | at most 20 | 10.06 | 13.29 (ss_cold) | three blocks extracted |
+| trip_margin (kOhm) | 8 to 13 | 10.08 | 8.86 (sf_cold), 11.17 (fs_hot) | three blocks extracted |
+| trip_normal (kOhm) | 60 to 150 | 95.7 | 82.7 (sf_cold), 107.3 (fs_hot) | three blocks extracted |
+| pulse_cell_current (uA), VDD 0 / 0.33 / 0.7 V | below 1 | 0.030 / 0.029 / 0.079 | 0.088 at 0.7 V (ss_cold) | three blocks extracted |
+| program_drop (mV) at 4 mA | below 150 | 68.4 | 88.0 (fs_hot) | three blocks extracted |
+| program_switch_current (uA) | at most 500 | 0.032 | 0.078 (ff_hot) | three blocks extracted |
+| read_current (uA), one read every 100 ns | at most 80 | 28.3 | tt only | three blocks extracted |
+| trip_margin_narrow, stretch (kOhm) | 9 to 11 | 10.08 | missed: 8.86 (sf_cold), 11.17 (fs_hot) | three blocks extracted |
+| read_window_after_latch (ns), project's own | at least 1 | 2.88 | 2.23 (ff_hot) | three blocks extracted |
+| word_line_release (ns), project's own | at most 100 | 53.1 | 95.6 (ss_cold) | three blocks extracted |
+| cell_current_monotonic, project's own | 1 | 1 | 1 at every corner | three blocks extracted |
+
+The drawn blocks' own configurations run at tt, ss_cold and ff_hot (the precharge also at ss and 105 C, a
+crossing where it once failed), on their extracted netlists:
+
+| Block | Area (um2) | Wiring (fF) | Row | Limit | Worst figure |
+|---|---|---|---|---|---|
+| sense_amp | 317.7 | 42.4 | sense_offset_3sigma, 30 samples (mV) | at most 20 | 12.3 (ff_hot; sigma 2.9 to 4.1) |
+| | | | sense_offset_mean, 30 samples (mV) | -5 to 5 | -0.17 (ss_cold) |
+| precharge | 117.7 | 10.5 | release_residue (mV) | at most 5 | 4.52 (ss_hot) |
+| | | | release_imbalance (mV) | at most 1 | 0.029 (ss_hot) |
+| | | | program_hold (mV) | at most 50 | 23.6 (ss_hot) |
+| reference | 992.8 | 60.4 | normal_leg_match, margin_leg_match (%) | -3 to 3 | below 0.001 |
+
+Wiring capacitance of the nets that matter, from `signoff extract`: in the sense amplifier `bl` 6.38 and
+`rbl` 6.33 fF, `x_bl` 5.53 and `x_rbl` 5.48 fF, `out_p` 4.51 and `out_n` 4.36 fF, `tail` 7.29 fF; in the
+precharge `bl` and `rbl` 1.42 fF each; in the reference `bl` 5.35 and `rbl` 5.79 fF. The crossings of the
+specified ranges are in `doc/records/crossings.txt`. The pictures are made by `make plots`:
+
+| Sense amplifier | Precharge | Reference |
+|---|---|---|
+| ![sense amplifier](doc/images/sense_amp_layout.png) | ![precharge](doc/images/precharge_layout.png) | ![reference](doc/images/reference_layout.png) |
 
 The rows that are not met, or not built yet, are listed in `signoff/pending`, which `make test` prints.
 
@@ -74,7 +103,7 @@ command):
 checks. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list.
 
-The column bench's sequencers wait 20 clocks after `ready` rather than the product's 200
+The column bench's sequencers wait 8 clocks after `ready` rather than the product's 200
 (`WAIT_CYCLES`), which keeps the run short; the power-up case, with `ready` held low by the trigger,
 is unchanged.
 

@@ -5,6 +5,13 @@ OTP column in program mode: VPP ramp to 3.3 V, 4 mA load on vpp_col, prog low th
 * VDD, and the VDD-level inputs: en, pgm and row0 high, the rest low
 vhold hold 0 {vdd}
 rsupply hold vdd 10
+
+* Decoupling of the supply, as the chip has beside the column, and node shunts of 10 GOhm in place of the
+* project's 1 TOhm. Without both the ramp stopped at ss_cold or at ff, 105 C and 1.08 V with a timestep too
+* small near 5.5 to 6.1 us, where the pad passes 0.8 V and the pad-supplied inverters start to switch.
+* The shunts add about 0.1 uA to switch_current_ua.
+cdecouple vdd 0 10p
+.option rshunt=1e10
 ren hold en 1k
 rpgm hold pgm 1k
 rrow0 hold row0 1k
@@ -79,8 +86,7 @@ xfuse15 top15 fa15 antifuse r=1e12 leak=1u
 save vpp xcolumn.vpp_col xcolumn.trig_b i(vpad) i(vload_sense) i(vsense0) i(vsense1) i(vsense2)
 + i(vsense3) i(vsense4) i(vsense5) i(vsense6) i(vsense7) i(vsense8) i(vsense9) i(vsense10)
 + i(vsense11) i(vsense12) i(vsense13) i(vsense14) i(vsense15)
-* A 0.5 ns first step: with the default 10 ns one, and later with 1 ns, the ramp stopped at ss_cold with a
-* timestep too small near 6 us.
+* a 0.5 ns first step; with the default 10 ns one the ramp stopped at ss_cold near 6 us
 tran 0.5n 27u 0 10n
 
 * prog low, VPP settled

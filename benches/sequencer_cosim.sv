@@ -17,8 +17,9 @@ module sequencer_cosim (
   wire en_a, rd_a, margin_a, en_b, rd_b, margin_b;
   wire [15:0] row_a, row_b;
 
-  // The bench waits 8 clocks after ready, not the product's 200, which saves 3.8 us of simulated time a run.
-  otp_sequencer #(.WAIT_CYCLES(8)) sequencer_a (
+  // The bench waits 20 clocks after ready, not the product's 200, which saves 3.6 us of simulated time a run.
+  // With 8 clocks the first read at ss_cold came too early and row 0 read as 0 in both patterns.
+  otp_sequencer #(.WAIT_CYCLES(20)) sequencer_a (
       .clk      (inputs[0]),
       .rst_n    (inputs[1]),
       .ready    (inputs[2]),
@@ -32,7 +33,7 @@ module sequencer_cosim (
       .done     (done[0])
   );
 
-  otp_sequencer #(.WAIT_CYCLES(8)) sequencer_b (
+  otp_sequencer #(.WAIT_CYCLES(20)) sequencer_b (
       .clk      (inputs[0]),
       .rst_n    (inputs[1]),
       .ready    (inputs[4]),

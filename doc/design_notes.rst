@@ -89,9 +89,12 @@ Mismatch runs stopped at the strobe at ff_hot
    a sample.
 
 Program bench stopped during the ramp again
-   The same CI run stopped the program bench at ss_cold near 6.1 us, as the first cut once did, although its
-   first step was 1 ns. A 0.5 ns first step runs at all five corners and gives the same drop (77.8 mV at
-   ss_cold).
+   Two CI runs stopped the program bench at ss_cold near 6.1 us, as the first cut once did, and a 0.5 ns
+   first step, a gmin of 10 pS and trapezoidal integration each mended one version of the column and failed
+   on the next. The pad is near 0.8 V there, where the pad-supplied inverters and the enable shifter on
+   ``trig_b`` switch with little drive. With 10 pF of supply decoupling and node shunts of 10 GOhm in the
+   bench, all nine corners and crossings ran; the shunts add about 0.1 uA to the switch current (0.14 uA at
+   tt against 0.03 uA) and move the drop by 0.002 mV.
 
 Read window raced the latch
    The window used to end from a short RC after ``sae``, 0.3 ns after the latch resolved at fs_hot, and the
@@ -217,9 +220,13 @@ Benches over their CPU budget
    bisection steps, and every run starts from zero; ``trip`` now takes about 52 s at tt and ``cell_path`` 25 s.
    The column bench took 22 CPU minutes at tt, against a budget of 6. Three attempts, all at the schematic:
    looser current and charge tolerances with a 20-clock wait after ``ready`` in place of 200 (11 minutes at
-   tt, and 8 clocks later), a larger maximum step (stopped at ss_cold, see above), and a stop once both sequencers are done with
-   one kit inverter in place of two on each input (8.5 minutes at ss_cold). The budget is still missed and
-   stands in the pending list.
+   tt), a larger maximum step (stopped at ss_cold, see above), and a stop once both sequencers are done with
+   one kit inverter in place of two on each input (8.5 minutes at ss_cold). A wait of 8 clocks saved
+   another 6 % but failed: at ss_cold the first read of each column (row 0, normal range) came out 0, about
+   200 ns after ``ready`` rose. The word-line shifters power up with their outputs high when ``vpp_col`` comes up,
+   and at -40 C their keepers take about 100 ns to pull them down, so the column needs that long after
+   ``ready``; 20 clocks read all 96 bits at every corner. The budget is still missed and stands in the
+   pending list.
 
 Open: idd at sf_cold
    The idd bench stops with "timestep too small" at 0.94 us at sf_cold. Its row is judged at tt only, so

@@ -95,7 +95,7 @@ Review of the first cut
        operating point: 0.
    * - F2
      - CI took about 270 CPU minutes, past what a 2-core machine can land in 120 minutes.
-     - The column bench waits 8 clocks after ``ready``, stops once both sequencers are done and drives
+     - The column bench waits 20 clocks after ``ready``, stops once both sequencers are done and drives
        each input through one kit inverter; ``read_cells`` reads four cells in 200 ns with no operating
        point; ``trip`` splits off ``cell_path``; ``pulse`` takes a 0.5 ns maximum step.
      - The whole ``.ci/run`` on a clean clone, its user and system time in ``doc/records/ci_time.txt``.

@@ -103,7 +103,7 @@ command):
 checks. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list.
 
-The column bench's sequencers wait 8 clocks after `ready` rather than the product's 200
+The column bench's sequencers wait 20 clocks after `ready` rather than the product's 200
 (`WAIT_CYCLES`), which keeps the run short; the power-up case, with `ready` held low by the trigger,
 is unchanged.
 

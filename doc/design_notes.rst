@@ -64,6 +64,14 @@ Operating point of the mismatch runs
    and with the output latch set. 30 samples at ss_cold (1.08 V and 1.0 V) then ran without a failure, and
    the runs take about half the time, because the operating point had cost about as much as the reads.
 
+Runs from zero read before the column had settled
+   The first crossing run of ``cell_path`` gave a flat 21 uA from 1 to 40 kOhm at ss and -40 C with fast
+   passives: the read came 10 ns after the supply ramp, while ``wlb`` was still charging through its hold
+   switch (about 0.9 V after 17 ns), so the boost came late and low. ``wlb`` and its boost capacitor now
+   start at vdd, and ``trip`` and ``cell_path`` read at 14 ns, once ``vpp_col`` has charged. The same run
+   gave a negative select delay, because ``ref_top`` rises with ``vpp_col`` at power-up; the delay is now
+   measured from 13 ns on.
+
 Differential blended with the kickback
    With ``reltol`` at 1e-3 the blank-cell differential at tt read 39 mV against 45.9 mV. A single 0.4 ns time
    step spanned the strobe edge, and the value found at the ``sae`` crossing was interpolated between the
@@ -217,15 +225,18 @@ Pad-supplied enable shifter no longer fails the pulse
 Benches over their CPU budget
    ``trip`` took 149 s a corner, 22 transient runs each with its own operating point. The cell-current sweep
    moved to a bench of its own (``cell_path``, five points), each trip search takes two probes and three
-   bisection steps, and every run starts from zero; ``trip`` now takes about 52 s at tt and ``cell_path`` 25 s.
+   bisection steps, and every run starts from zero; ``trip`` now takes about 55 s at tt and ``cell_path`` 29 s.
+   ``idd`` took 101 s at tt; started from zero, with the looser tolerances and a 1 ns maximum step (it runs
+   at tt alone) it takes 56 s and reads 28.09 uA against 28.32 uA.
    The column bench took 22 CPU minutes at tt, against a budget of 6. Three attempts, all at the schematic:
    looser current and charge tolerances with a 20-clock wait after ``ready`` in place of 200 (11 minutes at
    tt), a larger maximum step (stopped at ss_cold, see above), and a stop once both sequencers are done with
    one kit inverter in place of two on each input (8.5 minutes at ss_cold). A wait of 8 clocks saved
-   another 6 % but failed: at ss_cold the first read of each column (row 0, normal range) came out 0, about
-   200 ns after ``ready`` rose. The word-line shifters power up with their outputs high when ``vpp_col`` comes up,
-   and at -40 C their keepers take about 100 ns to pull them down, so the column needs that long after
-   ``ready``; 20 clocks read all 96 bits at every corner. The budget is still missed and stands in the
+   another 6 % but failed: at ss_cold the first read of each column (row 0, normal range) came out 0,
+   about 200 ns after ``ready`` rose. The likely cause, which no waveform of that run confirms: the
+   word-line shifters come up with their outputs high when ``vpp_col`` rises, as they did in the benches
+   that start from zero, and at -40 C their keepers take about 100 ns to pull them down. With 20 clocks
+   all 96 bits were read at every corner. The budget is still missed and stands in the
    pending list.
 
 Open: idd at sf_cold

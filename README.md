@@ -39,7 +39,7 @@ SystemVerilog in `rtl/`.
 ## Results
 
 Every figure below comes from the whole CI run on a clean clone (`make test`, which runs every row at every
-corner it names, with the mismatch samples), unless the last column names another run. In the column's
+corner it names, with the mismatch samples; its CPU time is in `doc/records/ci_time.txt`). In the column's
 benches the sense amplifier, precharge and reference are their extracted layouts (Magic, capacitance only)
 and every other block is its schematic; signoff labels such rows "on the schematic", because not every
 cell is drawn. The drawn blocks' own rows are extracted throughout.
@@ -53,9 +53,9 @@ cell is drawn. The drawn blocks' own rows are extracted throughout.
 | access_time (ns) | at most 20 | 10.06 | 13.29 (ss_cold) | three blocks extracted |
 | trip_margin (kOhm) | 8 to 13 | 10.08 | 8.86 (sf_cold), 11.17 (fs_hot) | three blocks extracted |
 | trip_normal (kOhm) | 60 to 150 | 95.7 | 82.7 (sf_cold), 107.3 (fs_hot) | three blocks extracted |
-| pulse_cell_current (uA), VDD 0 / 0.33 / 0.7 V | below 1 | 0.030 / 0.029 / 0.079 | 0.088 at 0.7 V (ss_cold) | three blocks extracted |
+| pulse_cell_current (uA), VDD 0 / 0.33 / 0.7 V | below 1 | 0.030 / 0.029 / 0.077 | 0.088 at 0.7 V (ss_cold) | three blocks extracted |
 | program_drop (mV) at 4 mA | below 150 | 68.4 | 88.0 (fs_hot) | three blocks extracted |
-| program_switch_current (uA) | at most 500 | 0.032 | 0.078 (ff_hot) | three blocks extracted |
+| program_switch_current (uA) | at most 500 | 0.137 | 0.183 (ff_hot); about 0.1 of each is the bench's node shunts | three blocks extracted |
 | read_current (uA), one read every 100 ns | at most 80 | 28.3 | tt only | three blocks extracted |
 | trip_margin_narrow, stretch (kOhm) | 9 to 11 | 10.08 | missed: 8.86 (sf_cold), 11.17 (fs_hot) | three blocks extracted |
 | read_window_after_latch (ns), project's own | at least 1 | 2.88 | 2.23 (ff_hot) | three blocks extracted |
@@ -69,8 +69,8 @@ crossing where it once failed), on their extracted netlists:
 |---|---|---|---|---|---|
 | sense_amp | 317.7 | 42.4 | sense_offset_3sigma, 30 samples (mV) | at most 20 | 12.3 (ff_hot; sigma 2.9 to 4.1) |
 | | | | sense_offset_mean, 30 samples (mV) | -5 to 5 | -0.17 (ss_cold) |
-| precharge | 117.7 | 10.5 | release_residue (mV) | at most 5 | 4.52 (ss_hot) |
-| | | | release_imbalance (mV) | at most 1 | 0.029 (ss_hot) |
+| precharge | 117.7 | 10.5 | release_residue (mV) | at most 5 | 4.54 (ss_hot) |
+| | | | release_imbalance (mV) | at most 1 | 0.030 (ss_hot) |
 | | | | program_hold (mV) | at most 50 | 23.6 (ss_hot) |
 | reference | 992.8 | 60.4 | normal_leg_match, margin_leg_match (%) | -3 to 3 | below 0.001 |
 

@@ -56,7 +56,7 @@ cell is drawn. The drawn blocks' own rows are extracted throughout.
 | pulse_cell_current (uA), VDD 0 / 0.33 / 0.7 V | below 1 | 0.030 / 0.029 / 0.077 | 0.088 at 0.7 V (ss_cold) | three blocks extracted |
 | program_drop (mV) at 4 mA | below 150 | 68.4 | 88.0 (fs_hot) | three blocks extracted |
 | program_switch_current (uA) | at most 500 | 0.137 | 0.183 (ff_hot); about 0.1 of each is the bench's node shunts | three blocks extracted |
-| read_current (uA), one read every 100 ns | at most 80 | 28.3 | tt only | three blocks extracted |
+| read_current (uA), one read every 100 ns | at most 80 | 28.1 | tt only | three blocks extracted |
 | trip_margin_narrow, stretch (kOhm) | 9 to 11 | 10.08 | missed: 8.86 (sf_cold), 11.17 (fs_hot) | three blocks extracted |
 | read_window_after_latch (ns), project's own | at least 1 | 2.88 | 2.23 (ff_hot) | three blocks extracted |
 | word_line_release (ns), project's own | at most 100 | 53.1 | 95.6 (ss_cold) | three blocks extracted |

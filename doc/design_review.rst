@@ -98,7 +98,7 @@ Review of the first cut
      - The column bench waits 20 clocks after ``ready``, stops once both sequencers are done and drives
        each input through one kit inverter; ``read_cells`` reads four cells in 200 ns with no operating
        point; ``trip`` splits off ``cell_path``; ``pulse`` takes a 0.5 ns maximum step.
-     - The whole ``.ci/run`` on a clean clone: 8160 s user and 38 s system time (136.6 CPU minutes), 17.6
+     - The whole ``.ci/run`` on a clean clone: 7953 s user and 37 s system time (133.2 CPU minutes), 17.3
        minutes on 8 cores (``doc/records/ci_time.txt``).
        The column bench (about 8.5 CPU minutes a corner) and ``read_cells`` (about 15 CPU s a sample) are
        still over their own budgets of 6 minutes and 12 s, and stand in the pending list.

@@ -44,6 +44,9 @@ benches the sense amplifier, precharge and reference are their extracted layouts
 and every other block is its schematic; signoff labels such rows "on the schematic", because not every
 cell is drawn. The drawn blocks' own rows are extracted throughout.
 
+In that run the column's configuration ends `SIGNOFF OPEN`, with only the rows of the real-number model and
+the sequencer open, and the configurations of the three drawn blocks end `SIGNOFF PASS`.
+
 | Row or budget | Limit | Figure at tt | Worst of the five corners | Netlist |
 |---|---|---|---|---|
 | read_tt / read_corners: bits correct, two patterns, both ranges | 96 | 96 | 96 at every corner | three blocks extracted |

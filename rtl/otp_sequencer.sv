@@ -2,7 +2,7 @@
 // column reports ready and at least WAIT_CYCLES have passed, then reads rows 0 to 15 in the
 // normal range and again in the margin range, one read every five clocks (100 ns at 50 MHz).
 // data holds the normal-range word, weak_bits flags every bit whose margin read differs, and done
-// rises once both passes are complete.
+// rises once both passes are complete. If ready drops during the reads, the boot starts again.
 `timescale 1ns / 1ps
 
 module otp_sequencer #(
@@ -69,30 +69,42 @@ module otp_sequencer #(
         end
 
         READING: begin
-          phase <= (phase == 3'd4) ? 3'd0 : phase + 3'd1;
-          case (phase)
-            3'd0: row <= 16'd1 << address;
-            3'd1: rd <= 1'b1;
-            3'd2: ;
-            3'd3: begin
-              rd <= 1'b0;
-              if (!pass) data[address] <= dout;
-              else weak_bits[address] <= data[address] ^ dout;
-            end
-            3'd4: begin
-              row <= '0;
-              address <= address + 4'd1;
-              if (address == 4'd15) begin
-                pass   <= 1'b1;
-                margin <= 1'b1;
-                if (pass) begin
-                  state  <= FINISHED;
-                  margin <= 1'b0;
+          // A trigger during the reads holds the column off and voids its reads, so the boot starts again.
+          if (!ready_sync[1]) begin
+            state      <= WAITING;
+            wait_count <= '0;
+            phase      <= '0;
+            address    <= '0;
+            pass       <= 1'b0;
+            row        <= '0;
+            rd         <= 1'b0;
+            margin     <= 1'b0;
+          end else begin
+            phase <= (phase == 3'd4) ? 3'd0 : phase + 3'd1;
+            case (phase)
+              3'd0: row <= 16'd1 << address;
+              3'd1: rd <= 1'b1;
+              3'd2: ;
+              3'd3: begin
+                rd <= 1'b0;
+                if (!pass) data[address] <= dout;
+                else weak_bits[address] <= data[address] ^ dout;
+              end
+              3'd4: begin
+                row <= '0;
+                address <= address + 4'd1;
+                if (address == 4'd15) begin
+                  pass   <= 1'b1;
+                  margin <= 1'b1;
+                  if (pass) begin
+                    state  <= FINISHED;
+                    margin <= 1'b0;
+                  end
                 end
               end
-            end
-            default: ;
-          endcase
+              default: ;
+            endcase
+          end
         end
 
         FINISHED: done <= 1'b1;

@@ -1,0 +1,188 @@
+"""Model bench: block runs give the model's parameters, then the model's trips and the transistors' margin trip."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+BENCH = ROOT / "benches" / "model"
+MODEL_SOURCES = [ROOT / "model" / "otp_column_model.sv", ROOT / "model" / "model_trips.sv"]
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+# Each ngspice run is bounded by its own time-out, so a stalled run fails instead of hanging the bench.
+RUN_LIMIT_S = 600
+
+
+class BenchError(Exception):
+    pass
+
+
+def figures(text, names):
+    """The named 'name = number' lines of a run's output; each must appear and be a finite number."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match[1] in names:
+            try:
+                value = float(match[2])
+            except ValueError:
+                raise BenchError(f"{match[1]} is not a number: {match[2]!r}") from None
+            if not math.isfinite(value):
+                raise BenchError(f"{match[1]} is not finite: {match[2]!r}")
+            found[match[1]] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError("missing from the run's output: " + ", ".join(missing))
+    return found
+
+
+def straight_line(low_ohm, low_ua, high_ohm, high_ua):
+    """Drive (V) and path (Ohm) of I = V / (R_path + R) through two points of the cell path."""
+    if not (high_ohm > low_ohm > 0 and low_ua > high_ua > 0):
+        raise BenchError(f"cell path points out of order: {low_ohm} Ohm {low_ua} uA, {high_ohm} Ohm {high_ua} uA")
+    drive_v = (high_ohm - low_ohm) / (1e6 / high_ua - 1e6 / low_ua)
+    path_ohm = drive_v * 1e6 / low_ua - low_ohm
+    return drive_v, path_ohm
+
+
+def error_pct(model_kohm, transistor_kohm):
+    if transistor_kohm <= 0:
+        raise BenchError(f"transistor trip must be positive, not {transistor_kohm}")
+    return 100.0 * abs(model_kohm - transistor_kohm) / transistor_kohm
+
+
+def deck(folder, name, body, parameters=None, includes=()):
+    """Writes a deck that takes the corner's header and netlist, then the block's own body."""
+    lines = [f"Model bench block run: {name}",
+             f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}"]
+    lines += [f".include {path}" for path in includes]
+    lines += [f".param {key}={value:.6g}" for key, value in (parameters or {}).items()]
+    lines += [f".include {BENCH / body}", ".end", ""]
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(lines))
+    return path
+
+
+def ngspice(folder, path):
+    log = folder / f"{path.stem}.log"
+    try:
+        run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                             timeout=RUN_LIMIT_S)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{path.name} ran past {RUN_LIMIT_S} s") from None
+    log.write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError(f"{path.name} failed (exit {run.returncode}), see {log}")
+    for bad in ("Error", "error:", "doAnalyses", "Timestep too small", "simulation(s) aborted"):
+        if bad in run.stdout or bad in run.stderr:
+            raise BenchError(f"{path.name}: '{bad}' in its output, see {log}")
+    return run.stdout
+
+
+def cell_path(folder):
+    names = [f"{kind}_{range_name}_{point}_{unit}" for range_name in ("normal", "margin")
+             for point in ("low", "high") for kind, unit in (("fuse", "ohm"), ("cell", "ua"), ("bl", "mv"))]
+    found = figures(ngspice(folder, deck(folder, "cell_path", "cell_path.spice",
+                                         includes=[ROOT / "benches" / "antifuse.spice"])), names)
+    result = {}
+    for range_name in ("normal", "margin"):
+        point = {key: found[f"{key}_{range_name}_low_{unit}"] for key, unit in (("fuse", "ohm"), ("cell", "ua"))}
+        high = {key: found[f"{key}_{range_name}_high_{unit}"] for key, unit in (("fuse", "ohm"), ("cell", "ua"))}
+        drive_v, path_ohm = straight_line(point["fuse"], point["cell"], high["fuse"], high["cell"])
+        # load at the current nearest the trip: the bitline level over the cell current
+        load_ohm = found[f"bl_{range_name}_low_mv"] * 1e3 / found[f"cell_{range_name}_low_ua"]
+        result.update({f"{range_name}_drive_v": drive_v, f"{range_name}_path_ohm": path_ohm,
+                       f"{range_name}_load_ohm": load_ohm})
+    return result
+
+
+def reference(folder):
+    names = ["reference_normal_ua", "rbl_normal_mv", "reference_margin_ua", "rbl_margin_mv"]
+    return figures(ngspice(folder, deck(folder, "reference", "reference.spice")), names)
+
+
+def sense_offset(folder, common_v, load_ohm):
+    stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    found = figures(ngspice(folder, deck(folder, "sense_offset", "sense_offset.spice",
+                                         {"common": common_v, "load": load_ohm}, includes=[stdcells])),
+                    ["offset_mv", "offset_at_limit"])
+    if found["offset_at_limit"] != 0:
+        raise BenchError(f"latch offset {found['offset_mv']} mV lies at the end of the search")
+    return found["offset_mv"]
+
+
+def margin_trip(folder):
+    includes = [ROOT / "cells" / "otp_column.spice", ROOT / "benches" / "antifuse.spice",
+                ROOT / "benches" / "row0_read.spice"]
+    found = figures(ngspice(folder, deck(folder, "margin_trip", "margin_trip.spice", includes=includes)),
+                    ["transistor_margin_trip_kohm", "sense_ns", "access_ns", "read_one", "read_zero"])
+    if found["read_one"] != 1 or found["read_zero"] != 1:
+        raise BenchError("the margin trip lies outside the bisection's bracket of 7 to 14 kOhm")
+    return found
+
+
+def write_parameters(path, parameters, corner):
+    lines = [f"# model parameters at {corner}, written by benches/model/model_bench.py from its block runs"]
+    lines += [f"{name} {value:.6g}" for name, value in parameters.items()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def model_trips(folder, parameters_path):
+    program = folder / "model_trips.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(program)] + [str(source) for source in MODEL_SOURCES],
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        raise BenchError("iverilog failed: " + build.stderr.strip())
+    if parameters_path.name != "model.params" or parameters_path.parent != folder:
+        raise BenchError("the model reads model.params from its working folder")
+    run = subprocess.run(["vvp", "-n", str(program)], cwd=folder, capture_output=True, text=True,
+                         timeout=RUN_LIMIT_S)
+    (folder / "model_trips.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError("the model failed: " + (run.stdout + run.stderr).strip())
+    return figures(run.stdout, ["model_margin_trip_kohm", "model_normal_trip_kohm"])
+
+
+def main():
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT"):
+        if not os.environ.get(name):
+            raise BenchError(f"{name} is not set")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
+
+    # block runs
+    parameters = cell_path(folder)
+    legs = reference(folder)
+    parameters["normal_reference_ua"] = legs["reference_normal_ua"]
+    parameters["margin_reference_ua"] = legs["reference_margin_ua"]
+    parameters["offset_mv"] = sense_offset(folder, legs["rbl_margin_mv"] / 1000, parameters["margin_load_ohm"])
+    parameters["leak_ua"] = 1.0
+
+    # transistors, which also time the model's reads
+    transistors = margin_trip(folder)
+    parameters["sense_ns"] = transistors["sense_ns"]
+    parameters["access_ns"] = transistors["access_ns"]
+
+    # model
+    parameters_path = folder / "model.params"
+    write_parameters(parameters_path, parameters, corner)
+    model = model_trips(folder, parameters_path)
+
+    for name, value in parameters.items():
+        print(f"{name} = {value:.6g}")
+    print(f"model_margin_trip_kohm = {model['model_margin_trip_kohm']:.4f}")
+    print(f"model_normal_trip_kohm = {model['model_normal_trip_kohm']:.4f}")
+    print(f"transistor_margin_trip_kohm = {transistors['transistor_margin_trip_kohm']:.4f}")
+    error = error_pct(model["model_margin_trip_kohm"], transistors["transistor_margin_trip_kohm"])
+    print(f"margin_trip_error_pct = {error:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError, subprocess.SubprocessError) as problem:
+        print(f"model bench: {problem}", file=sys.stderr)
+        sys.exit(1)

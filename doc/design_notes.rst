@@ -242,3 +242,26 @@ Benches over their CPU budget
 Open: idd at sf_cold
    The idd bench stops with "timestep too small" at 0.94 us at sf_cold. Its row is judged at tt only, so
    CI does not run it there; the bench has not been mended for that corner yet.
+
+Model and sequencer
+-------------------
+
+Sequencer kept reading through a trigger
+   Once its reads had started, the sequencer no longer watched ``ready``. A fast VPP edge during the boot
+   holds the column off, so every read from then on latched x (in the model) and ``done`` still rose with
+   a void word. The sequencer now starts the boot again, with the full wait, when ``ready`` drops before
+   ``done``. The case ``ready_drop_in_reads`` of ``sequencer_tb`` (a trigger 5 ns into read 10) gave 69
+   failed checks with the former RTL and none now. The column bench never drops ``ready`` during its
+   reads, so its figures do not move.
+
+Every read of the model gave x
+   The first run of ``sequencer_tb`` failed 950 of its checks, every read returning x. Icarus 13 takes
+   ``$isunknown`` of a concatenation (row and margin) as true inside an ``if`` although every bit is known,
+   while ``$display`` of the same call prints 0. The model now tests row and margin one at a time.
+   An array initialiser for the blank cells did not compile in Icarus either, so the model keeps a
+   ``programmed`` flag a cell, which starts at 0 before any initial block runs.
+
+Model bench read both cell-path points at one fuse
+   The first model bench run stopped on its own check ("cell path points out of order"): the deck's
+   ``if $point = low`` never matched, so both operating points ran at the upper fuse value. The deck now
+   loops over a list of fuse values and names the points by their order.

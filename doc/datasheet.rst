@@ -1,0 +1,599 @@
+OTP column datasheet
+====================
+
+bisense-otp-reader is the read and program path of a 16-bit anti-fuse OTP column on IHP SG13G2. At
+power-up an optical-link transceiver loads its laser-driver and equalizer trim from it. Each fuse sits on
+top of an sg13_hv blocking transistor and an sg13_lv access transistor, and the 16 cells share one
+bitline. A read compares the cell current with a replica of the same path in which an rppd leg stands in
+for the fuse, so the trip point is a resistance set by the leg. The ``margin`` pin selects the normal range
+(a leg of about 95 kOhm, for boot loading) or the margin range (about 10 kOhm), in which a weakly
+programmed bit reads as blank before it fails in the field. A gate-driven VPP clamp with an RC trigger
+of about 1 us, after Circuit D of "ESD Avoiding Circuits for Solving OTP Memory Falsely Programmed
+Issues" (Section III), also shuts the VPP switch and the access gates, so a fast edge on VPP never
+reaches the cells while a program ramp of 20 us or more passes.
+
+The circuits are ngspice subcircuits. The sense amplifier, precharge and reference are drawn and are
+simulated as extracted layouts (capacitance only), and every other block is simulated as its schematic.
+The anti-fuse is a bench model, a resistor for a programmed cell (1 to 5 kOhm when well programmed, up to
+30 kOhm when weak) and a leakage of up to 1 uA for a blank one.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 10 58
+
+   * - Port
+     - Direction
+     - Domain
+     - Function
+   * - vdd, vss
+     - supply
+     -
+     - 1.08 to 1.32 V, -40 to 105 C
+   * - vpp
+     - pad
+     -
+     - tied to vdd for reads, 3.3 V for programming
+   * - en
+     - in
+     - vdd
+     - column enabled (VPP switch on)
+   * - ready
+     - out
+     - vdd
+     - low while the trigger holds the column off
+   * - row0 to row15
+     - in
+     - vdd
+     - one-hot row select
+   * - rd
+     - in
+     - vdd
+     - read strobe, a rising edge starts a read
+   * - margin
+     - in
+     - vdd
+     - 1 selects the margin range
+   * - pgm, prog
+     - in
+     - vdd
+     - program mode, and the program pulse (access gate on, bitline grounded)
+   * - dout
+     - out
+     - vdd
+     - latched read data, 1 = programmed
+   * - wlp0 to wlp15, fa0 to fa15
+     - analog
+     -
+     - fuse terminals (top and bottom of each anti-fuse)
+
+Operating modes
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 14 38
+
+   * - Mode
+     - Inputs
+     - vpp
+     - Column
+   * - Read, normal range
+     - ``en`` high, ``pgm`` low, ``margin`` low, one row high, then a rising edge on ``rd``
+     - tied to vdd
+     - trips between a 30 kOhm cell and a blank (60 to 150 kOhm); ``wlb`` is boosted to about 1.8 vdd
+       for the read; ``dout`` holds the result until the next read
+   * - Read, margin range
+     - as above with ``margin`` high
+     - tied to vdd
+     - trips near 10 kOhm (8 to 13 kOhm), so a 5 kOhm cell reads 1 and a 30 kOhm cell reads 0
+   * - Program
+     - ``en``, ``pgm`` and one row high; ``prog`` high for the program pulse
+     - 3.3 V, reached by a ramp of 20 us or more
+     - the selected ``wlp`` is at VPP; ``prog`` turns the selected access gate on and grounds the
+       bitline through the program driver; ``rd`` is ignored
+   * - Idle
+     - ``en`` high, ``rd`` low
+     - tied to vdd
+     - bitlines grounded by the precharge, access gates off, ``wlb`` at vdd
+   * - Unpowered, or a fast edge on vpp
+     - any
+     - any
+     - the trigger holds ``vpp_col`` off, forces every access gate off and pulls ``ready`` low for about
+       a microsecond
+
+Reads need VPP tied to VDD. Nothing in the column blocks a read while VPP is at 3.3 V, and such a read
+overstresses the cells. The selected ``wlp`` then sits at 3.3 V rather than at vdd, the boost lifts
+``wlb`` to about 2.5 V at ff_hot, and the node between the blocking and access devices follows ``wlb`` to
+about 1.9 V, across an lv access device of the 1.2 V core. These figures come
+from a schematic run of the first cut ("Design review of the column plan", section "Review of the first
+cut") and were not rerun for this datasheet. The chip must therefore never raise ``rd`` unless VPP is at
+VDD.
+
+With VPP tied to VDD, a fast power-up looks like an ESD edge to the RC trigger, so the clamp conducts
+across the supply until the trigger has charged, and ``ready`` stays low meanwhile. The supply must deliver
+this current at power-up, and the sequencer waits for ``ready`` and then at least 4 us before its first
+read. The ``power_up`` bench (``make power-up``, one column idle, supplies ramped together from zero in
+100 ns, schematic with the three drawn blocks extracted; run outside CI, record in
+``doc/records/power_up.txt``) gives:
+
+.. list-table:: Power-up current with VPP tied to VDD, 100 ns ramp
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Corner
+     - Peak (mA)
+     - Above 1 mA (us)
+     - ``ready`` rises (us)
+   * - tt
+     - 9.32
+     - 0.80
+     - 0.79
+   * - ss_cold
+     - 4.31
+     - 1.23
+     - 1.24
+   * - ff_hot
+     - 14.22
+     - 0.68
+     - 0.64
+   * - sf_cold
+     - 5.29
+     - 0.95
+     - 0.96
+   * - fs_hot
+     - 6.37
+     - 0.78
+     - 0.76
+
+Read timing
+-----------
+
+A read is self-timed from the rising edge of ``rd``. The read timer boosts ``wlb``, releases the precharge,
+turns on the selected access gate and the reference, and raises ``sae`` after a delay of about 8 ns. Once
+the latch has resolved, the access gates fall, whatever the width of ``rd``. In the clean-clone CI run
+the read current stopped 10.5 to 17.3 ns after ``rd`` rose, over the five corners. ``rd`` low resets the
+latch and restores the precharge, while ``dout`` holds its value. The diagram gives the sequencer's timing
+with the targets of "OTP column architecture" (sections "Read path", "Logic and model" and "Budgets"):
+
+.. code-block:: text
+
+   t (ns)       -20            0     8    14   cut          40          80        100
+                 :             :     :     :    :            :           :         :
+   row i     ____/-------------------------------------------------------\_______________
+   rd        __________________/-----------------------------\_____________________/-----
+   wlb       ___________________/============================\___________________________
+   wl i      ___________________/---------------\________________________________________
+   sae       ________________________/-----------------------\___________________________
+   dout      == previous data =============X== new data, held until the next read =======
+
+   -20   the row is set 20 ns before rd rises
+   0     rd rises: wlb is boosted, the precharge releases, wl i and the reference turn on
+   8     sae rises about 8 ns after rd
+   14    dout is valid at most 14 ns after rd
+   cut   wl i and the reference select fall once the latch has resolved, which cuts the read current
+   40    rd falls: the latch resets, wlb returns to vdd and the precharge is restored
+   80    the next row is set
+   100   the next read, one every 100 ns
+
+The sequencer holds ``rd`` high for 40 ns, samples ``dout`` 40 ns after ``rd`` rises, and holds the row
+until after ``rd`` falls. In the clean-clone CI run (schematic with the three drawn blocks extracted,
+``read_cells`` bench) ``rd`` to ``sae`` took 6.9 to 11.2 ns and ``rd`` to ``dout`` 8.2 to 13.3 ns over
+the five corners. The read window closed 2.2 to 4.1 ns after ``dout`` had switched, and a deselected
+``wlp`` fell within 95.6 ns (ss_cold).
+
+.. figure:: images/read_ss_cold.png
+   :width: 100%
+
+   Four reads of the ``read_cells`` bench at ss_cold (30 kOhm and blank in the normal range, then 5 kOhm
+   and 30 kOhm in the margin range). The bench reads every 50 ns with ``rd`` high for 25 ns and each row
+   set 15 ns ahead, faster than the sequencer. Drawn by ``doc/plots.py`` from a rerun of the clean-clone
+   CI run's own deck, schematic with the three drawn blocks extracted.
+
+Results
+-------
+
+The corners of every row below are these:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 16 40
+
+   * - Corner
+     - Process
+     - vdd
+     - Temperature
+     - Resistors, capacitors (kit corner)
+   * - tt
+     - tt
+     - 1.2 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs, wcs
+   * - ff_hot
+     - ff
+     - 1.32 V
+     - 105 C
+     - bcs, bcs
+   * - sf_cold
+     - sf
+     - 1.08 V
+     - -40 C
+     - bcs, wcs
+   * - fs_hot
+     - fs
+     - 1.08 V
+     - 105 C
+     - wcs, bcs
+
+Every figure of the next table comes from the clean-clone CI run and was simulated on the schematic with
+the sense amplifier, precharge and reference extracted. Mismatch rows give the worst of 30 fixed-seed
+samples a corner. Rows marked "own" are the project's, and stretch rows gate nothing.
+
+.. list-table:: Column rows, clean-clone CI run, schematic with the three drawn blocks extracted
+   :header-rows: 1
+   :widths: 34 12 9 9 9 9 9
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - read_tt, read_corners: bits correct, column bench with its sequencer, two patterns, both ranges
+     - at least 96
+     - 96
+     - 96
+     - 96
+     - 96
+     - 96
+   * - misread_normal, 1.08 V, 30 samples (bits)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - misread_margin, 1.08 V, 30 samples (bits)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - misread_low_supply, stretch, 1.0 V, 30 samples (bits)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - bl_diff_mean, normal range, 1.08 V, 30 samples (mV)
+     - above 0
+     -
+     - 32.05
+     -
+     -
+     -
+   * - bl_diff_sigma, stretch (mV)
+     - none
+     -
+     - 0.28
+     -
+     -
+     -
+   * - goal bl_diff_5sigma_mv, mean minus 5 sigma (mV)
+     - above 0
+     -
+     - 30.63
+     -
+     -
+     -
+   * - access_time, ``rd`` to ``dout`` (ns)
+     - at most 20
+     - 10.06
+     - 13.29
+     - 8.23
+     - 11.17
+     - 10.22
+   * - trip_margin (kOhm)
+     - 8 to 13
+     - 10.08
+     - 10.86
+     - 9.11
+     - 8.86
+     - 11.17
+   * - trip_margin_narrow, stretch (kOhm)
+     - 9 to 11
+     - 10.08
+     - 10.86
+     - 9.11
+     - 8.86 missed
+     - 11.17 missed
+   * - trip_normal (kOhm)
+     - 60 to 150
+     - 95.7
+     - 103.2
+     - 86.6
+     - 82.7
+     - 107.3
+   * - pulse_cell_current, largest of vdd held at 0, 0.33 and 0.7 V (uA)
+     - below 1
+     - 0.077
+     - 0.088
+     - 0.050
+     - 0.086
+     - 0.062
+   * - program_drop at 4 mA (mV)
+     - below 150
+     - 68.4
+     - 77.8
+     - 67.4
+     - 54.0
+     - 88.0
+   * - program_switch_current (uA), about 0.1 uA of it the bench's node shunts
+     - at most 500
+     - 0.137
+     - 0.159
+     - 0.183
+     - 0.138
+     - 0.150
+   * - read_current, one normal-range read every 100 ns (uA)
+     - at most 80
+     - 28.1
+     - not run
+     - not run
+     - not run
+     - not run
+   * - read_window_after_latch, own (ns)
+     - at least 1
+     - 2.88
+     - 4.05
+     - 2.23
+     - 3.25
+     - 2.31
+   * - word_line_release, own (ns)
+     - at most 100
+     - 53.1
+     - 95.6
+     - 44.4
+     - 64.3
+     - 80.6
+   * - cell_current_monotonic, own (1 = falls at every step from 1 to 40 kOhm)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+
+.. model and sequencer results
+
+The drawn blocks also have configurations of their own, each with DRC (no violation), LVS (a match) and
+rows on the extracted block alone. The precharge adds ss_hot (ss, 1.08 V, 105 C, resistors and capacitors
+wcs), a crossing where it once failed.
+
+.. list-table:: Drawn blocks' own rows, clean-clone CI run, extracted
+   :header-rows: 1
+   :widths: 14 32 12 10 10 10 12
+
+   * - Block
+     - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot
+   * - sense_amp
+     - sense_offset_3sigma, 30 samples (mV)
+     - at most 20
+     - 10.37
+     - 8.91
+     - 12.32
+     -
+   * - sense_amp
+     - sense_offset_mean, 30 samples (mV)
+     - -5 to 5
+     - -0.08
+     - -0.17
+     - 0.09
+     -
+   * - precharge
+     - release_residue (mV)
+     - at most 5
+     - 1.72
+     - 1.46
+     - 2.67
+     - 4.54
+   * - precharge
+     - release_imbalance (mV)
+     - at most 1
+     - 0.011
+     - 0.011
+     - 0.015
+     - 0.030
+   * - precharge
+     - program_hold (mV)
+     - at most 50
+     - 16.0
+     - 18.9
+     - 16.8
+     - 23.6
+   * - reference
+     - normal_leg_match (%)
+     - -3 to 3
+     - below 0.001
+     - below 0.001
+     - below 0.001
+     -
+   * - reference
+     - margin_leg_match (%)
+     - -3 to 3
+     - below 0.001
+     - below 0.001
+     - below 0.001
+     -
+
+.. figure:: images/trips.png
+   :width: 100%
+
+   Trip points against corner with the row limits and the stretch band, drawn by ``doc/plots.py`` from
+   the values of the clean-clone CI run (schematic with the three drawn blocks extracted).
+
+.. figure:: images/pulse.png
+   :width: 100%
+
+   The 100 ns pulse of 3.3 V through 1.5 kOhm on VPP with the chip unpowered, at the case with the
+   largest cell current (ss_cold, vdd held at 0.7 V). The clamp holds the pad near 0.9 V. Drawn by
+   ``doc/plots.py`` from a rerun of the clean-clone CI run's own deck, schematic with the three drawn
+   blocks extracted.
+
+.. figure:: images/program_ramp.png
+   :width: 100%
+
+   Program mode at fs_hot, the corner of the largest drop: the 20 us ramp, the drop from the pad to
+   ``vpp_col`` and the 4 mA bench load. Drawn by ``doc/plots.py`` from a rerun of the clean-clone CI
+   run's own deck, schematic with the three drawn blocks extracted.
+
+Area
+----
+
+Only the sense amplifier, precharge and reference are drawn. Their areas are the bounding boxes of their
+layouts, as signoff reports them. The rest of the column is an estimate by ``layout/area_estimate.py``
+(``make area``). It places the kit PCell of each schematic device at its W, L and finger count, sums the
+bounding boxes, and multiplies them by the largest wiring factor of the drawn blocks (drawn area over the
+same sum for their own devices): 2.87 for the reference, 2.88 for the sense amplifier and 3.69 for the
+precharge, so 3.69. The estimate leaves out the anti-fuses (a bench model with no layout) and the routing
+between blocks.
+
+.. list-table:: Area of the column (um2)
+   :header-rows: 1
+   :widths: 24 10 14 14 38
+
+   * - Block
+     - Count
+     - Each
+     - Total
+     - Source
+   * - reference
+     - 1
+     - 992.8
+     - 992.8
+     - drawn
+   * - sense_amp
+     - 1
+     - 317.7
+     - 317.7
+     - drawn
+   * - precharge
+     - 1
+     - 117.7
+     - 117.7
+     - drawn
+   * - vpp_clamp
+     - 1
+     - 10379
+     - 10379
+     - estimate (3 pF trigger cmim, 200 um clamp)
+   * - vpp_switch
+     - 1
+     - 7973
+     - 7973
+     - estimate (350 um P4, 2.4 pF decoupling)
+   * - wl_shifter
+     - 18
+     - 305.1
+     - 5492
+     - estimate (16 rows, reference, enable)
+   * - wlb_boost
+     - 1
+     - 2456
+     - 2456
+     - estimate
+   * - read_timer
+     - 1
+     - 1907
+     - 1907
+     - estimate
+   * - row_gate
+     - 16
+     - 33.5
+     - 535.3
+     - estimate
+   * - bitcell
+     - 16
+     - 25.8
+     - 412.4
+     - estimate
+   * - dummy_bitline
+     - 1
+     - 360.8
+     - 360.8
+     - estimate
+   * - reference_select
+     - 1
+     - 91.8
+     - 91.8
+     - estimate
+   * - column
+     -
+     -
+     - 31035
+     - 1428 drawn, 29607 estimated
+
+The capacitors and the large hv devices of the VPP path take most of the estimate. Their PCells are
+dense already, so the wiring factor of a small logic block probably overstates them.
+
+Unmet rows
+----------
+
+The rows below are not met in the clean-clone CI run, or were not measured there. A stretch row gates
+nothing, and the CPU budgets are the project's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 54
+
+   * - Row or item
+     - Limit
+     - Best figure, and why
+   * - trip_margin_narrow, stretch
+     - 9 to 11 kOhm
+     - 8.86 kOhm at sf_cold and 11.17 kOhm at fs_hot, schematic with the three drawn blocks extracted,
+       clean-clone CI run. The rppd sheet spread and its temperature coefficient span a ratio of 1.26,
+       wider than the 1.22 that the window allows, so no untrimmed leg meets both ends.
+   * - model_margin_trip
+     - at most 10 %
+     - not measured: the real-number model and its bench were not built in that run
+   * - sequencer_bench, sequencer_reset
+     - 0 failed checks, 0 unknown outputs
+     - not measured: the sequencer's bench around the model and its Icarus reset test were not built in
+       that run
+   * - sequencer_route, sequencer_setup, sequencer_hold
+     - 0 violations, slack at least 0 ns
+     - not measured: the OpenROAD flow of the sequencer was not set up in that run
+   * - planted faults: a circuit fault that moves a figure of the model, and a logic fault
+     - one each
+     - not written in that run
+   * - column_cpu, budget
+     - 6 CPU minutes a corner
+     - about 8 CPU minutes a corner (477 s at tt, 511 s at ss_cold). Three attempts are recorded in "Design
+       notes", section "Logic and benches", and a larger time step or a shorter wait after ``ready``
+       fails at ss_cold.
+   * - read_cells_cpu, budget
+     - 12 CPU s a sample
+     - about 15 CPU s a sample (122 samples at ff_hot and ss_cold took 30.6 CPU minutes); the charge
+       tolerance that saved the most made samples stop at ff_hot
+
+Two budgets of "OTP column architecture" (section "Budgets"), which are not rows, are missed as well.
+The latch's random offset sigma is 2.9 to 4.1 mV against 3 mV (sense_amp configuration, extracted,
+clean-clone CI run), and the misread rows still hold. The cell path is 6.40 kOhm against 6 kOhm at ss,
+105 C and 1.08 V with slow passives (a crossing run by ``make crossings`` outside CI, schematic with the
+three drawn blocks extracted), where the trips and differentials still meet their rows.

@@ -9,7 +9,7 @@ CROSSINGS := ss_cold_bcs,ff_hot_low_wcs,ss_hot,ff_cold_high
 
 MODEL_RUN := build/model/spec/model/tt
 
-.PHONY: all rtl layout plots area power-up column model model-params sequencer test unit signoff pending crossings clean
+.PHONY: all rtl layout plots area power-up column model model-params sequencer flow test unit signoff pending crossings clean
 
 all: rtl layout
 
@@ -59,6 +59,10 @@ sequencer:
 	bash tb/run.sh sequencer_tb || status=1; \
 	bash tb/run.sh sequencer_reset || status=1; \
 	exit $$status
+
+# the sequencer through the kit's stock OpenROAD flow, in build/flow
+flow:
+	bash flow/run.sh
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,9 @@
+# Worst slack of each corner on the extracted layout, in ns
+set report [open $::env(REPORTS_DIR)/6_corner_slack.rpt w]
+foreach corner $::env(CORNERS) {
+  set scene [sta::find_scene $corner]
+  foreach {check side} {setup max hold min} {
+    puts $report [format "%s %s %.4f" $corner $check [expr {[sta::worst_slack_scene $scene $side] * 1e9}]]
+  }
+}
+close $report

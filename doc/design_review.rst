@@ -42,7 +42,10 @@ Serious findings
      - A VDD-level ``ready`` output is held low by the trigger; the sequencer waits for ``ready`` and then
        4 us.
      - Bench ``column`` starts from a 100 ns ramp of VDD and VPP together (row read_tt): 96 bits. The ramp holds ``ready`` low while the trigger
-       is charged, and the sequencer reads 4 us after ``ready``.
+       is charged, and the sequencer reads 4 us after ``ready``. Bench ``sequencer_tb`` (row
+       sequencer_bench) has a late ``ready`` (12 us), ``ready`` dropping during the wait and during the
+       reads: 0 of 12,431 checks failed. Bench ``power_up`` (``doc/records/power_up.txt``, outside CI):
+       ``ready`` rises 0.64 to 1.24 us after the ramp starts.
    * - L3
      - The P4 budget was set at tt; the hv PMOS mobility roughly halves by 105 C, so a switch sized at tt is
        about 60 Ohm at fs_hot.
@@ -111,3 +114,23 @@ Review of the first cut
      - Row read_window_after_latch (project's own, at least 1 ns): 2.23 ns at ff_hot, the worst of five
        corners, from ``dout`` crossing vdd/2, which comes after the latch has resolved; the reference falls
        at most 0.004 ns before the cell (``t_reference_cut_first_ns``).
+
+Review of the model and sequencer
+---------------------------------
+
+Writing the sequencer's bench around the model showed one fault of the sequencer, now fixed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by, and figure
+   * - M1
+     - A fast VPP edge during the boot's reads holds the column off, and the sequencer, which no longer
+       watched ``ready`` once it read, kept reading and raised ``done`` over a void word.
+     - The sequencer starts the boot again, with the full wait, whenever ``ready`` drops before ``done``.
+     - Case ``ready_drop_in_reads`` of ``sequencer_tb`` (row sequencer_bench): 69 failed checks with the
+       former RTL, none now. The column bench never drops ``ready`` during its reads.

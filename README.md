@@ -12,7 +12,8 @@ program ramp of 20 us or more passes.
 
 Circuits are hand-written ngspice subcircuits in `cells/`, one block a file. The sense amplifier, precharge and
 reference are also drawn, by the scripts in `layout/`, and simulated extracted. The boot sequencer is
-SystemVerilog in `rtl/`.
+SystemVerilog in `rtl/`, and `model/` holds a real-number model of the column in SystemVerilog, whose
+parameters come from block simulations at the corner being judged. The datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -44,8 +45,8 @@ benches the sense amplifier, precharge and reference are their extracted layouts
 and every other block is its schematic; signoff labels such rows "on the schematic", because not every
 cell is drawn. The drawn blocks' own rows are extracted throughout.
 
-In that run the column's configuration ends `SIGNOFF OPEN`, with only the rows of the real-number model and
-the sequencer open, and the configurations of the three drawn blocks end `SIGNOFF PASS`.
+In that run the column's configuration ends `SIGNOFF OPEN`, with only the two CPU budgets of
+`signoff/pending` open, and the configurations of the three drawn blocks end `SIGNOFF PASS`.
 
 | Row or budget | Limit | Figure at tt | Worst of the five corners | Netlist |
 |---|---|---|---|---|
@@ -64,6 +65,12 @@ the sequencer open, and the configurations of the three drawn blocks end `SIGNOF
 | read_window_after_latch (ns), project's own | at least 1 | 2.88 | 2.23 (ff_hot) | three blocks extracted |
 | word_line_release (ns), project's own | at most 100 | 53.1 | 95.6 (ss_cold) | three blocks extracted |
 | cell_current_monotonic, project's own | 1 | 1 | 1 at every corner | three blocks extracted |
+| model_margin_trip: model's margin trip against the transistors' (%) | at most 10 | 0.92 | 0.92 (tt) | model, parameters from block runs with the reference and sense amplifier extracted, against three blocks extracted |
+| sequencer_bench: failed checks of `sequencer_tb` (12,431 checks) | 0 | 0 | runs once | RTL around the model, Icarus |
+| sequencer_reset: unknown output bits after reset (104 checked) | 0 | 0 | runs once | RTL, Icarus |
+| sequencer_route: violations after detailed routing | 0 | 0 | runs once | stock OpenROAD flow, 417 cells |
+| sequencer_setup (ns), slow and fast Liberty, 5 % derate | at least 0 | 13.57 (slow) | 13.57 | stock OpenROAD flow |
+| sequencer_hold (ns), slow and fast Liberty, 5 % derate | at least 0 | 0.103 (fast) | 0.103 | stock OpenROAD flow |
 
 The drawn blocks' own configurations run at tt, ss_cold and ff_hot (the precharge also at ss and 105 C, a
 crossing where it once failed), on their extracted netlists:
@@ -86,20 +93,68 @@ specified ranges are in `doc/records/crossings.txt`. The pictures are made by `m
 |---|---|---|
 | ![sense amplifier](doc/images/sense_amp_layout.png) | ![precharge](doc/images/precharge_layout.png) | ![reference](doc/images/reference_layout.png) |
 
-The rows that are not met, or not built yet, are listed in `signoff/pending`, which `make test` prints.
+The rows that are not met are listed in `signoff/pending`, which `make test` prints. Only two budgets of
+the project stand there, the CPU time of the column bench and of a `read_cells` sample, each with three
+recorded attempts in `doc/design_notes.rst`.
+
+## Model and sequencer
+
+The real-number model (`model/otp_column_model.sv`) reads a bit as its equations say. A programmed cell
+carries I = V_drive / (R_path + R_fuse) and a blank one its leakage, 1 uA tanh(V / 0.1 V). Each bitline sits
+at its current times the load, and the latch gives 1 when V(bl) - V(rbl) exceeds its offset. The drive,
+path and load of each range come from the cell path with its word-line shifter, the reference current from
+the reference alone, and the offset from a sweep of the sense amplifier's input, all simulated at the
+corner being judged by the model bench (`benches/model/`). The model finds its trips by bisection on the
+fuse resistance, and the bench compares the margin trip with a bisection on the whole column.
+
+| Corner | Model margin trip (kOhm) | Transistors' margin trip (kOhm) | Error (%) | Model normal trip (kOhm) |
+|---|---|---|---|---|
+| tt | 9.983 | 10.075 | 0.92 | 94.54 |
+| ss_cold | 10.883 | 10.863 | 0.19 | 103.48 |
+| ff_hot | 9.112 | 9.114 | 0.015 | 86.08 |
+| sf_cold | 8.926 | 8.860 | 0.75 | 84.58 |
+| fs_hot | 11.096 | 11.167 | 0.63 | 105.28 |
+
+The boot sequencer (`rtl/otp_sequencer.sv`) is checked by `tb/sequencer_tb.sv` around the model, with the
+model's parameters at tt (`model/typical.params`, written by `make model-params`). Its cases are the column
+bench's two patterns, all zeros, all ones, both alternating words, a weak bit in each position, `ready`
+late, `ready` dropping during the wait and during the reads, reset during a read, and a second boot after
+`done`. `tb/sequencer_reset.sv` checks every output bit for X and Z during and after reset. `flow/run.sh`
+takes the sequencer through the kit's stock OpenROAD flow on sg13g2_stdcell at 50 MHz, with the slow and
+fast Liberty corners and a 5 % derate, and reads its figures from the flow's reports.
+
+Two planted faults go with these parts. `tests/faults/margin_segment_long.patch` draws the reference's
+margin segments 25.1 um long instead of 19.1 um: at tt the model's margin trip moves from 9.98 to
+13.13 kOhm (+31 %) and the transistors' from 10.08 to 12.98 kOhm (`doc/records/fault_margin_segment.txt`), and the
+trip_margin row fails at the corners where the trip passes 13 kOhm. `tests/faults/weak_bits_and.patch`
+takes `weak_bits` as data AND the margin read, and `sequencer_tb` counts 418 failed checks.
 
 ## Running it
 
-On a fresh machine of the project's kind (ngspice 45 with the d_cosim Icarus support, Icarus Verilog, the
-IHP SG13G2 kit in `$PDK_ROOT`, a Python with the `klayout` module in `$PYTHON_EXE` and the `signoff`
-command):
+The project runs on a machine of its kind, which carries ngspice 45 with the d_cosim Icarus support,
+Icarus Verilog 13, the IHP SG13G2 kit in `$PDK_ROOT`, the stock OpenROAD flow scripts in `$FLOW_HOME`
+with Yosys (its built-in `read_slang` reads the SystemVerilog) and OpenROAD, a Python with the `klayout`
+module in `$PYTHON_EXE`, and the `signoff` command. Icarus runs the model, its bench and the sequencer's
+benches; the flow scripts run the sequencer's layout. `.ci/run` adds what a fresh machine may lack with
+these two commands:
+
+```
+apt-get install -y make iverilog ngspice patch
+python3 -m pip install pytest matplotlib klayout
+```
 
 | Command | What it does |
 |---|---|
 | `make column` | the main job: the whole column and its sequencer at tt, and a table of the bits read against the bits written |
 | `make test` | the tests: unit tests of the bench measurements, the open items, then `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws the sense amplifier, precharge and reference into `build/layout/` |
-| `make plots` | the pictures of the drawn blocks in `doc/images/` |
+| `make model` | the model bench at one corner (`CORNER=ss_cold`, default tt): block runs, the model's trips, the transistors' margin trip |
+| `make model-params` | rewrites `model/typical.params`, the model's parameters at tt for the sequencer's bench |
+| `make sequencer` | `sequencer_tb` and `sequencer_reset` in Icarus |
+| `make flow` | the sequencer through the stock OpenROAD flow, in `build/flow` |
+| `make power-up` | the power-up current with VPP tied to VDD at the five corners (record in `doc/records/power_up.txt`) |
+| `make area` | the areas of the drawn blocks and an estimate of the whole column |
+| `make plots` | the pictures of the drawn blocks, and the datasheet's plots from the output of a whole `make test` in `build/signoff` |
 | `make crossings` | the shortest benches at the crossings of the specified ranges, outside CI (record in `doc/records/crossings.txt`) |
 
 `signoff` is the project's sign-off tool and must be installed; the project does not write or wrap its
@@ -132,9 +187,12 @@ The sequencer's weak-bit output is named `weak_bits`, because `weak` is a keywor
 | Folder | Contents |
 |---|---|
 | `cells/` | one block a file, and the top `otp_column.spice` |
-| `layout/` | the drawing scripts of the three drawn blocks, their shared helpers and the picture script |
-| `benches/` | ngspice benches, the anti-fuse bench model, the sequencer's co-simulation shell and the measurement of the column bench |
+| `layout/` | the drawing scripts of the three drawn blocks, their shared helpers, the picture script and the area estimate of the column |
+| `benches/` | ngspice benches, the anti-fuse bench model, the sequencer's co-simulation shell, the measurement of the column bench, and the model bench with its block decks |
 | `rtl/` | the boot sequencer |
+| `model/` | the real-number model of the column, its trip printer and its parameters at tt |
+| `tb/` | the sequencer's testbench around the model and its reset test |
+| `flow/` | the sequencer's configuration, constraints, hooks and script for the stock OpenROAD flow |
 | `signoff/` | the column's configuration, the copy of the locked limits, one configuration per drawn block, the list of open items, and the crossing configurations run by hand |
-| `doc/` | the design review table, the design notes, recorded runs and the layout pictures |
+| `doc/` | the datasheet, the design review table, the design notes, recorded runs, the pictures and their script |
 | `tests/` | unit tests of the measurements with their cases, and the planted faults |

@@ -271,12 +271,7 @@ module sequencer_tb;
     expect_cleared();
     release_reset();
     check(ready === 1'b0, "ready already high at reset release");
-    wait_for_done(int'(POWER_UP_NS / CLOCK_NS) + BOOT_LIMIT);
-    check(first_read_at >= POWER_UP_NS + WAIT_CYCLES * CLOCK_NS,
-          $sformatf("first read at %0.3f ns, ready rose at %0.3f ns", first_read_at, POWER_UP_NS));
-    repeat (SETTLE_CLOCKS) @(posedge clk);
-    check(boot_reads == READS, $sformatf("%0d reads in the boot, expected %0d", boot_reads, READS));
-    check_word();
+    finish_after_trigger(POWER_UP_NS, int'(POWER_UP_NS / CLOCK_NS) + BOOT_LIMIT);
   endtask
 
   task automatic column_pattern_a();
@@ -312,6 +307,16 @@ module sequencer_tb;
     boot(cells);
   endtask
 
+  // A boot held off by a trigger reads only WAIT_CYCLES after ready is back, and then the whole word.
+  task automatic finish_after_trigger(input realtime ready_back, input int limit);
+    wait_for_done(limit);
+    check(first_read_at >= ready_back + WAIT_CYCLES * CLOCK_NS,
+          $sformatf("first read at %0.3f ns, ready back at %0.3f ns", first_read_at, ready_back));
+    repeat (SETTLE_CLOCKS) @(posedge clk);
+    check(boot_reads == READS, $sformatf("%0d reads in the boot, expected %0d", boot_reads, READS));
+    check_word();
+  endtask
+
   // Ready drops 150 clocks into the count, so a count that paused instead of restarting would read early.
   task automatic ready_drop();
     realtime ready_back;
@@ -325,12 +330,7 @@ module sequencer_tb;
     column.fire_trigger(TRIGGER_HOLD_NS);
     ready_back = $realtime;
     check(boot_reads == 0, $sformatf("%0d reads while ready was low", boot_reads));
-    wait_for_done(BOOT_LIMIT);
-    check(first_read_at >= ready_back + WAIT_CYCLES * CLOCK_NS,
-          $sformatf("first read at %0.3f ns, ready back at %0.3f ns", first_read_at, ready_back));
-    repeat (SETTLE_CLOCKS) @(posedge clk);
-    check(boot_reads == READS, $sformatf("%0d reads in the boot, expected %0d", boot_reads, READS));
-    check_word();
+    finish_after_trigger(ready_back, BOOT_LIMIT);
   endtask
 
   // The trigger fires 5 ns into read 10, before its strobe, so that read and the next ones are void.
@@ -346,12 +346,7 @@ module sequencer_tb;
     column.fire_trigger(TRIGGER_HOLD_NS);
     ready_back = $realtime;
     check(done === 1'b0, $sformatf("done at %b while the column was held off", done));
-    wait_for_done(BOOT_LIMIT);
-    check(first_read_at >= ready_back + WAIT_CYCLES * CLOCK_NS,
-          $sformatf("first read at %0.3f ns, ready back at %0.3f ns", first_read_at, ready_back));
-    repeat (SETTLE_CLOCKS) @(posedge clk);
-    check(boot_reads == READS, $sformatf("%0d reads in the boot, expected %0d", boot_reads, READS));
-    check_word();
+    finish_after_trigger(ready_back, BOOT_LIMIT);
   endtask
 
   // The first reset comes 5 ns into read 7, before the strobe; the second 25 ns into read 26, after dout

@@ -159,6 +159,7 @@ def main():
     parameters["normal_reference_ua"] = legs["reference_normal_ua"]
     parameters["margin_reference_ua"] = legs["reference_margin_ua"]
     parameters["offset_mv"] = sense_offset(folder, legs["rbl_margin_mv"] / 1000, parameters["margin_load_ohm"])
+    # A blank cell leaks as the bench anti-fuse does, 1 uA tanh(V / 0.1 V), so its scale is no block figure.
     parameters["leak_ua"] = 1.0
 
     # transistors, which also time the model's reads

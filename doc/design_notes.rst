@@ -239,6 +239,14 @@ Benches over their CPU budget
    all 96 bits were read at every corner. The budget is still missed and stands in the
    pending list.
 
+A looser reltol stopped mismatch runs
+   On the same machine the benches took 25 to 35 % more CPU time than in the previous whole CI run (``trip``
+   69 s at tt against 55 s), which put the CI budget at risk. With ``reltol`` at 1e-3 in place of 1e-4 a
+   ``read_cells`` run took about 30 % less, the differentials moved by less than 0.002 mV, and every row of
+   the nominal runs at ss_cold was met. Of 120 mismatch runs at ff_hot and ss_cold (1.0 and 1.08 V),
+   though, 2 stopped with a timestep too small at the strobe (ss_cold, 1.08 V, sample 28 among them),
+   where all 300 had run with 1e-4. ``reltol`` stays at 1e-4.
+
 Open: idd at sf_cold
    The idd bench stops with "timestep too small" at 0.94 us at sf_cold. Its row is judged at tt only, so
    CI does not run it there; the bench has not been mended for that corner yet.

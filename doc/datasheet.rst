@@ -524,6 +524,20 @@ wcs), a crossing where it once failed.
      - below 0.001
      - below 0.001
      -
+   * - reference
+     - margin_leg, project's own (kOhm)
+     - 8 to 13
+     - 9.95
+     - 10.84
+     - 9.10
+     -
+   * - reference
+     - normal_leg, project's own (kOhm)
+     - 60 to 150
+     - 93.4
+     - 101.7
+     - 85.4
+     -
 
 .. figure:: images/trips.png
    :width: 100%

@@ -247,6 +247,22 @@ A looser reltol stopped mismatch runs
    though, 2 stopped with a timestep too small at the strobe (ss_cold, 1.08 V, sample 28 among them),
    where all 300 had run with 1e-4. ``reltol`` stays at 1e-4.
 
+Other attempts at the CI's CPU time
+   The first clean-clone CI run with the model, the sequencer's benches and the flow took 9466 s user and
+   58 s system time (158.7 CPU minutes) against 150: ``read_cells`` 17.1 s a run (305 runs, 87 minutes) and
+   the column bench 560 s a corner (47 minutes), both 10 to 15 % above the previous whole run on the same
+   machine, whose speed moved by up to 35 % within the hour. Three more attempts followed:
+
+   * ``trtol`` at 30 (``xtrtol`` in the column bench) with ``reltol`` kept at 1e-4 cut a ``read_cells`` run
+     by 24 %, but 1 of 120 mismatch runs at ff_hot stopped at the strobe, and the column bench stopped at
+     2.8 us at ss_cold, both with a timestep too small. Dropped.
+   * ``read_cells`` with its four reads 38 ns apart instead of 50 (ending at 158 ns instead of 200) took
+     14.5 % fewer time points at tt but no less CPU time (18.3 s against 17.9 s run for run): the cost
+     lies in the switching of each read, not in the quiet time between reads. Dropped.
+   * The planted fault of the margin segment was judged on the column's trip_margin row, which reran the
+     trip bench at five corners (about 4.4 CPU minutes). It now fails the reference's own margin_leg row,
+     whose bench takes about a second a corner.
+
 Open: idd at sf_cold
    The idd bench stops with "timestep too small" at 0.94 us at sf_cold. Its row is judged at tt only, so
    CI does not run it there; the bench has not been mended for that corner yet.

@@ -45,8 +45,8 @@ benches the sense amplifier, precharge and reference are their extracted layouts
 and every other block is its schematic; signoff labels such rows "on the schematic", because not every
 cell is drawn. The drawn blocks' own rows are extracted throughout.
 
-In that run the column's configuration ends `SIGNOFF OPEN`, with only the two CPU budgets of
-`signoff/pending` open, and the configurations of the three drawn blocks end `SIGNOFF PASS`.
+In that run every configuration, the column's and those of the three drawn blocks, ends `SIGNOFF PASS`.
+`signoff/pending` holds only two CPU budgets of the project, which signoff does not judge.
 
 | Row or budget | Limit | Figure at tt | Worst of the five corners | Netlist |
 |---|---|---|---|---|
@@ -83,6 +83,8 @@ crossing where it once failed), on their extracted netlists:
 | | | | release_imbalance (mV) | at most 1 | 0.030 (ss_hot) |
 | | | | program_hold (mV) | at most 50 | 23.6 (ss_hot) |
 | reference | 992.8 | 60.4 | normal_leg_match, margin_leg_match (%) | -3 to 3 | below 0.001 |
+| | | | margin_leg, project's own (kOhm) | 8 to 13 | 9.10 (ff_hot) to 10.84 (ss_cold) |
+| | | | normal_leg, project's own (kOhm) | 60 to 150 | 85.4 (ff_hot) to 101.7 (ss_cold) |
 
 Wiring capacitance of the nets that matter, from `signoff extract`: in the sense amplifier `bl` 6.38 and
 `rbl` 6.33 fF, `x_bl` 5.53 and `x_rbl` 5.48 fF, `out_p` 4.51 and `out_n` 4.36 fF, `tail` 7.29 fF; in the
@@ -125,8 +127,10 @@ fast Liberty corners and a 5 % derate, and reads its figures from the flow's rep
 
 Two planted faults go with these parts. `tests/faults/margin_segment_long.patch` draws the reference's
 margin segments 25.1 um long instead of 19.1 um: at tt the model's margin trip moves from 9.98 to
-13.13 kOhm (+31 %) and the transistors' from 10.08 to 12.98 kOhm (`doc/records/fault_margin_segment.txt`), and the
-trip_margin row fails at the corners where the trip passes 13 kOhm. `tests/faults/weak_bits_and.patch`
+13.13 kOhm (+31 %) and the transistors' from 10.08 to 12.98 kOhm (`doc/records/fault_margin_segment.txt`). The
+fault is judged in the reference's own configuration, whose margin_leg row (the leg within the trip's 8 to
+13 kOhm) it fails at tt and ss_cold; the column's trip_margin row, run once with the fault outside CI,
+failed at ss_cold and fs_hot as well. `tests/faults/weak_bits_and.patch`
 takes `weak_bits` as data AND the margin read, and `sequencer_tb` counts 418 failed checks.
 
 ## Running it

@@ -667,15 +667,19 @@ nothing, and the CPU budgets are the project's.
      - 8.86 kOhm at sf_cold and 11.17 kOhm at fs_hot, schematic with the three drawn blocks extracted,
        clean-clone CI run. The rppd sheet spread and its temperature coefficient span a ratio of 1.26,
        wider than the 1.22 that the window allows, so no untrimmed leg meets both ends.
+   * - ci_cpu, budget
+     - 150 CPU minutes for the whole CI run
+     - 163.1 CPU minutes in the clean-clone CI run (best 158.7), 21.8 minutes on 8 cores. A looser
+       ``reltol`` or ``trtol`` and a larger step stopped runs, and closer reads saved no CPU ("Design
+       notes", section "Logic and benches").
    * - column_cpu, budget
      - 6 CPU minutes a corner
-     - about 8 CPU minutes a corner (477 s at tt, 511 s at ss_cold). Three attempts are recorded in "Design
-       notes", section "Logic and benches", and a larger time step or a shorter wait after ``ready``
-       fails at ss_cold.
+     - 591 s a corner in the clean-clone CI run (best 477 s at tt and 511 s at ss_cold). A larger time step
+       or a shorter wait after ``ready`` fails at ss_cold ("Design notes", section "Logic and benches").
    * - read_cells_cpu, budget
-     - 12 CPU s a sample
-     - about 15 CPU s a sample (122 samples at ff_hot and ss_cold took 30.6 CPU minutes); the charge
-       tolerance that saved the most made samples stop at ff_hot
+     - 12 CPU s a run
+     - 18.1 s a run in the clean-clone CI run (best about 15 s); every setting that saved more made some
+       mismatch runs stop
 
 Two budgets of "OTP column architecture" (section "Budgets"), which are not rows, are missed as well.
 The latch's random offset sigma is 2.9 to 4.1 mV against 3 mV (sense_amp configuration, extracted,

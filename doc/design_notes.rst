@@ -262,6 +262,13 @@ Other attempts at the CI's CPU time
    * The planted fault of the margin segment was judged on the column's trip_margin row, which reran the
      trip bench at five corners (about 4.4 CPU minutes). It now fails the reference's own margin_leg row,
      whose bench takes about a second a corner.
+   * The column bench with a maximum step of 0.3 ns instead of 0.2 ns took about 15 % less at four corners
+     but stopped at ss_cold at 2.38 us with a timestep too small, now that three blocks are extracted (the
+     schematic had run with 0.3 ns). Dropped.
+
+   The next whole CI run, with the fault moved, took 163.1 CPU minutes: ``read_cells`` 18.1 s a run and the
+   column bench 591 s a corner, so the machine's speed moved the total more than the attempts did. The
+   budget stands in the pending list.
 
 Open: idd at sf_cold
    The idd bench stops with "timestep too small" at 0.94 us at sf_cold. Its row is judged at tt only, so

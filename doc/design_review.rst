@@ -102,9 +102,11 @@ Review of the first cut
        each input through one kit inverter; ``read_cells`` reads four cells in 200 ns with no operating
        point; ``trip`` splits off ``cell_path``; ``pulse`` takes a 0.5 ns maximum step.
      - The whole ``.ci/run`` on a clean clone: 7953 s user and 37 s system time (133.2 CPU minutes), 17.3
-       minutes on 8 cores (``doc/records/ci_time.txt``).
-       The column bench (about 8.5 CPU minutes a corner) and ``read_cells`` (about 15 CPU s a sample) are
-       still over their own budgets of 6 minutes and 12 s, and stand in the pending list.
+       minutes on 8 cores, before the model, the sequencer's benches and the flow were added; with them,
+       9724 s user and 62 s system (163.1 CPU minutes), 21.8 minutes (``doc/records/ci_time.txt``). The
+       150 CPU minutes are missed and stand in the pending list with four recorded attempts. The column
+       bench (about 9 CPU minutes a corner) and ``read_cells`` (about 18 CPU s a run) are still over their
+       own budgets of 6 minutes and 12 s.
    * - F3
      - The read window closed 0.33 ns after the latch resolved at fs_hot, and the reference select fell
        0.1 to 0.16 ns before the selected ``wl``.

@@ -46,7 +46,7 @@ and every other block is its schematic; signoff labels such rows "on the schemat
 cell is drawn. The drawn blocks' own rows are extracted throughout.
 
 In that run every configuration, the column's and those of the three drawn blocks, ends `SIGNOFF PASS`.
-`signoff/pending` holds only two CPU budgets of the project, which signoff does not judge.
+`signoff/pending` holds only three CPU budgets of the project, which signoff does not judge.
 
 | Row or budget | Limit | Figure at tt | Worst of the five corners | Netlist |
 |---|---|---|---|---|
@@ -95,9 +95,9 @@ specified ranges are in `doc/records/crossings.txt`. The pictures are made by `m
 |---|---|---|
 | ![sense amplifier](doc/images/sense_amp_layout.png) | ![precharge](doc/images/precharge_layout.png) | ![reference](doc/images/reference_layout.png) |
 
-The rows that are not met are listed in `signoff/pending`, which `make test` prints. Only two budgets of
-the project stand there, the CPU time of the column bench and of a `read_cells` sample, each with three
-recorded attempts in `doc/design_notes.rst`.
+The rows that are not met are listed in `signoff/pending`, which `make test` prints. Only three budgets of
+the project stand there: the CPU time of the whole CI run (163.1 CPU minutes in the last run against 150),
+of the column bench and of a `read_cells` run, each with its attempts recorded in `doc/design_notes.rst`.
 
 ## Model and sequencer
 

@@ -61,7 +61,7 @@ def test_error_pct_needs_a_positive_trip():
 # model trips
 def run_model(tmp_path, text):
     (tmp_path / "model.params").write_text(text)
-    return model_bench.model_trips(tmp_path, tmp_path / "model.params")
+    return model_bench.model_trips(tmp_path)
 
 
 def test_model_trips_known_answer(tmp_path):

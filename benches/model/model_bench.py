@@ -130,14 +130,13 @@ def write_parameters(path, parameters, corner):
     path.write_text("\n".join(lines) + "\n")
 
 
-def model_trips(folder, parameters_path):
+def model_trips(folder):
+    """The model's trips from folder/model.params, which model_trips.sv reads from its working folder."""
     program = folder / "model_trips.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-o", str(program)] + [str(source) for source in MODEL_SOURCES],
                            capture_output=True, text=True)
     if build.returncode != 0:
         raise BenchError("iverilog failed: " + build.stderr.strip())
-    if parameters_path.name != "model.params" or parameters_path.parent != folder:
-        raise BenchError("the model reads model.params from its working folder")
     run = subprocess.run(["vvp", "-n", str(program)], cwd=folder, capture_output=True, text=True,
                          timeout=RUN_LIMIT_S)
     (folder / "model_trips.log").write_text(run.stdout + run.stderr)
@@ -168,9 +167,8 @@ def main():
     parameters["access_ns"] = transistors["access_ns"]
 
     # model
-    parameters_path = folder / "model.params"
-    write_parameters(parameters_path, parameters, corner)
-    model = model_trips(folder, parameters_path)
+    write_parameters(folder / "model.params", parameters, corner)
+    model = model_trips(folder)
 
     for name, value in parameters.items():
         print(f"{name} = {value:.6g}")

@@ -107,7 +107,9 @@ at its current times the load, and the latch gives 1 when V(bl) - V(rbl) exceeds
 path and load of each range come from the cell path with its word-line shifter, the reference current from
 the reference alone, and the offset from a sweep of the sense amplifier's input, all simulated at the
 corner being judged by the model bench (`benches/model/`). The model finds its trips by bisection on the
-fuse resistance, and the bench compares the margin trip with a bisection on the whole column.
+fuse resistance, and the bench compares the margin trip with a bisection on the whole column. The figures
+below come from the model bench in the clean-clone CI run (the model, and the transistors with the sense
+amplifier, precharge and reference extracted):
 
 | Corner | Model margin trip (kOhm) | Transistors' margin trip (kOhm) | Error (%) | Model normal trip (kOhm) |
 |---|---|---|---|---|

@@ -89,9 +89,9 @@ def cell_path(folder):
                                          includes=[ROOT / "benches" / "antifuse.spice"])), names)
     result = {}
     for range_name in ("normal", "margin"):
-        point = {key: found[f"{key}_{range_name}_low_{unit}"] for key, unit in (("fuse", "ohm"), ("cell", "ua"))}
-        high = {key: found[f"{key}_{range_name}_high_{unit}"] for key, unit in (("fuse", "ohm"), ("cell", "ua"))}
-        drive_v, path_ohm = straight_line(point["fuse"], point["cell"], high["fuse"], high["cell"])
+        low, high = ((found[f"fuse_{range_name}_{point}_ohm"], found[f"cell_{range_name}_{point}_ua"])
+                     for point in ("low", "high"))
+        drive_v, path_ohm = straight_line(*low, *high)
         # load at the current nearest the trip: the bitline level over the cell current
         load_ohm = found[f"bl_{range_name}_low_mv"] * 1e3 / found[f"cell_{range_name}_low_ua"]
         result.update({f"{range_name}_drive_v": drive_v, f"{range_name}_path_ohm": path_ohm,

@@ -13,6 +13,8 @@ save v(vdd) v(dout) v(xcolumn.sae) v(xcolumn.bl) v(xcolumn.rbl)
 * Each read keeps its results in shell variables, because every tran starts a new plot.
 * dout is taken 14.5 ns after rd, the bitlines 0.2 ns after sae to include the latch kickback.
 * The probes at 0.9 and 1.1 times each leg narrow the bracket, then three bisection steps follow.
+* A bisection step lands within about 1 % of the trip, where the latch sits near balance until the late
+* strobe, so the step is held to 0.1 ns: with 0.2 ns, 3 of 31 runs at sf_cold stopped there.
 * range 1 is the margin range, 0 the normal range
 foreach range 1 0
   alterparam range = $range
@@ -29,7 +31,7 @@ foreach range 1 0
     let resistance = $factor * $leg
     alterparam rfuse = $&resistance
     reset
-    tran 0.2n 28.5n 0 0.2n uic
+    tran 0.2n 28.5n 0 0.1n uic
     meas tran supply_level find v(vdd) at=13n
     meas tran sense_time when v(xcolumn.sae)=0.5*supply_level rise=1
     let probe_time = sense_time + 0.2n
@@ -53,7 +55,7 @@ foreach range 1 0
     let resistance = sqrt($low * $high)
     alterparam rfuse = $&resistance
     reset
-    tran 0.2n 28.5n 0 0.2n uic
+    tran 0.2n 28.5n 0 0.1n uic
     meas tran supply_level find v(vdd) at=13n
     meas tran probe_dout find v(dout) at=28.5n
     if probe_dout > 0.5 * supply_level

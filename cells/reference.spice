@@ -12,9 +12,11 @@ xnormal_r4 normal_leg3 normal_fa vss rppd w=0.5u l=45.7u b=0
 xnormal_block normal_b wlb normal_fa vss sg13_hv_nmos w=2u l=0.45u
 xnormal_access rbl normal_select normal_b vss sg13_lv_nmos w=2u l=0.13u
 
-* margin leg, 10 kOhm in two segments, then the bitcell's devices
-xmargin_r1 ref_top margin_leg1 vss rppd w=1u l=19.1u b=0
-xmargin_r2 margin_leg1 margin_fa vss rppd w=1u l=19.1u b=0
+* margin leg, 10.5 kOhm in two segments, then the bitcell's devices
+* The segments are 20.25 um rather than the 19.1 um of a 10 kOhm leg, which centres the margin trip's mismatch
+* spread in its 8 to 13 kOhm window at both sf_cold and fs_hot.
+xmargin_r1 ref_top margin_leg1 vss rppd w=1u l=20.25u b=0
+xmargin_r2 margin_leg1 margin_fa vss rppd w=1u l=20.25u b=0
 xmargin_block margin_b wlb margin_fa vss sg13_hv_nmos w=2u l=0.45u
 xmargin_access rbl margin_select margin_b vss sg13_lv_nmos w=2u l=0.13u
 

@@ -163,16 +163,74 @@ Margin loads cannot share a centroid in ten slots
 
 Offset sigma lower on the extracted sense amplifier
    The sense amplifier's offset sigma is 2.9 to 4.1 mV on the extracted netlist and 5.0 to 5.5 mV on the
-   schematic (30 samples a corner). Each drawn finger is a device of its own in the extracted netlist and draws
-   its own mismatch, while the schematic's four-finger device draws once, so the kit's mismatch averages down.
-   The extracted figure is the physical one only if the kit's mismatch is meant per finger; the misread rows
-   hold with either, because the smallest mean differential at ss_cold is 32 mV.
+   schematic (30 samples a corner). We first put this down to each drawn finger drawing its own mismatch,
+   but the kit scales its mismatch with a device's whole area, so four fingers average back to one device.
+   A run of 100 samples at tt of each netlist (``make offset-causes``, ``doc/records/offset_causes.txt``)
+   separates the causes: 4.90 mV on the schematic, 4.08 mV with Magic's wiring capacitors added to it,
+   3.53 mV on the extracted devices with each device's fingers merged, and 3.14 mV extracted. The wiring
+   (about 5.5 fF on ``x_bl`` and ``x_rbl``, 4.4 fF on ``out_p`` and ``out_n``) slows regeneration, and the
+   extracted devices' junction areas and missing pre-layout overlap move the latch's node capacitances
+   further. The last step, one draw per finger, is 1.2 standard errors and not established. The misread
+   rows hold with any of these, because the smallest mean differential at ss_cold is 32 mV.
 
 Moved out of the reference
    The range decode and the two reference select gates are a leaf cell of their own (``reference_select``),
    and the fourteen dummy cells of ``rbl`` are another (``dummy_bitline``). Both stay schematics, like the
    bitcells and row gates they copy. The drawn ``reference`` holds the legs, their dummy segments, the replica
    devices and the bitline loads.
+
+Trigger capacitor lost its initial condition once extracted
+   The benches that start from zero charge the trigger's cmim with an ``.ic`` on its inner node
+   (``xcolumn.xclamp.xtrig_c.1``, behind the model's 55 mOhm). Magic numbers the devices it extracts, so that
+   node became ``x18.1``, and ngspice drops an ``.ic`` on a node that does not exist with a warning. With the
+   extracted clamp and no charge on the cmim, ``trig_b`` fell into it at the first step, the clamp fired and
+   ``read_cells`` at tt read nothing (every timing measure missing). The finger-merged netlist that the
+   column simulates now gives each kit device other than a MOS its schematic name when exactly one
+   schematic device of that model sits on the same nets, so the ``.ic`` reaches the cmim in both netlists.
+
+Extracted fingers multiplied the column's device evaluations
+   Magic writes every finger as a device of its own: the word-line shifter's 8 devices become 17, and
+   the column holds 18 shifters. A ``read_cells`` run at tt spends 11.1 of its 12.3 s of analysis in
+   device evaluation (ngspice's ``rusage``). Counted from the schematics, the column evaluates about 480
+   devices a step with each device's fingers as one, and about 690 with every finger a device of its
+   own, so extraction as Magic writes it would have added about 40 % to both long benches. ``make merged``
+   writes each drawn block's extracted netlist with parallel fingers merged into one device of ``ng``
+   fingers, with their junction areas and perimeters summed and every capacitor of Magic's kept; the
+   column's configuration names these as its extracted netlists. ``read_cells`` at tt took 16.2 s with
+   the clamp, shifters and cells extracted this way, against 16.5 s before with three blocks extracted.
+
+Word-line release faster once the shifter is drawn
+   ``t_wlp_fall_ns`` at ss_cold went from 95.6 ns with the schematic shifter to 70.1 ns extracted, more
+   than the 10 % that a layout should move a figure. The kit's hv models add a pre-layout estimate to a
+   schematic device (``pre_layout=1``: more gate overlap and an outer fringe) and compute its junction
+   areas themselves; the extracted devices carry ``pre_layout=0`` and the drawn areas. On the shifter's
+   own bench at ss_cold the deselect takes 93.2 ns on the schematic, 58.7 ns on the same devices with
+   ``pre_layout=0`` and no wiring, and 68.6 ns extracted, so the drawn wiring adds about 10 ns and the
+   schematic's estimate had been pessimistic by about 35 ns.
+
+Trip bisection stopped near balance at sf_cold
+   With the clamp, shifters and cells extracted and the margin segments at 20 um, 3 of 31 ``trip`` runs at
+   sf_cold (the nominal one among them) stopped with a timestep too small at ``vdd``, about 2.5 ns after
+   ``sae``. Each time a bisection step had put the fuse within 1 % of the trip (9228.6 Ohm against a trip
+   of 9.35 kOhm in the nominal run), so the latch still sat near balance, both outputs rising together,
+   when the late strobe switched in its extra tail current. The same read alone passed with a maximum
+   step of 0.1 ns, with ``reltol`` at 5e-5, or with 10 GOhm shunts, but only the smaller step passed all
+   three cases. ``trip`` and the model bench's margin trip now take 0.1 ns, which cost about 12 % of a
+   ``trip`` run (48.5 s for one sf_cold sample).
+
+Drawing rules met by the new blocks
+   A single stacked via left its landing on the metal between two cuts below the minimum area
+   (M2.d, M3.d, 0.144 um2): each such landing gets a 0.29 by 0.5 um pad. The shifter's ``ntap1`` taps at
+   0.4 um gave an nBuLay only 0.88 um tall (NBL.a), and they are 0.6 um now. A 0.29 by 0.29 um contact and
+   via pad on the cell's ``wlb`` was below Metal1's minimum area (M1.d), and it is 0.4 um tall now.
+
+LVS compares the length of a series-merged resistor
+   signoff's help says that resistor bodies are not compared, but its LVS refused the reference with the
+   margin segments drawn 22.3 um instead of 20.25 um (``L=44.6`` against ``L=40.5`` after merging the two in
+   series),
+   and a copy of the trigger resistor drawn at 45 um instead of 52 um. We keep the reference's rows on each
+   leg's value at tt as well, because they check the value that sets the trip rather than the drawn
+   length, and the pending list records what the help and the runs say.
 
 Logic and benches
 -----------------

@@ -9,7 +9,7 @@ import klayout.lay as lay
 LAYER_PROPERTIES = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 # drawing layers only: markers, pins and heat layers would hide the devices
 SHOWN = {(1, 0), (5, 0), (6, 0), (7, 0), (8, 0), (10, 0), (14, 0), (19, 0), (29, 0), (30, 0), (31, 0), (44, 0),
-         (128, 0), (28, 0)}
+         (128, 0), (28, 0), (36, 0), (49, 0), (50, 0), (66, 0), (67, 0), (125, 0), (126, 0)}
 
 
 def picture(block, folder=Path("doc/images"), size=640):

@@ -11,10 +11,10 @@ top = layout.create_cell("reference")
 
 # resistor array, D N M N N M N D, equal 1 um gaps, mirror-symmetric about x = 6
 NORMAL_LENGTH = 45.7
-MARGIN_LENGTH = 19.1
+MARGIN_LENGTH = 20.25
 MARGIN_BOTTOM = (NORMAL_LENGTH - MARGIN_LENGTH) / 2
 normal_strip = kit.pcell(layout, "rppd", w="0.5u", l="45.7u", b="0")
-margin_strip = kit.pcell(layout, "rppd", w="1u", l="19.1u", b="0")
+margin_strip = kit.pcell(layout, "rppd", w="1u", l="20.25u", b="0")
 strips = {"dummy_left": 0.0, "normal1": 1.5, "margin1": 3.0, "normal2": 5.0,
           "normal3": 6.5, "margin2": 8.0, "normal4": 10.0, "dummy_right": 11.5}
 for name, x in strips.items():

@@ -6,7 +6,8 @@ option abstol=1e-10 vntol=1e-5 chgtol=1e-13
 save v(vdd) v(rd) v(dout) v(xcolumn.sae)
 alterparam range = 1
 
-* Probes at 0.9 and 1.1 times the leg narrow the bracket, then three bisection steps follow.
+* Probes at 0.9 and 1.1 times the leg narrow the bracket, then three bisection steps follow, with the
+* trip bench's 0.1 ns step for reads near balance.
 * The read of a programmed cell also gives the strobe and access times of the model.
 set low = 7e3
 set high = 14e3
@@ -22,7 +23,7 @@ foreach resistance 9e3 11e3 0 0 0
   let value = $resistance
   alterparam rfuse = $resistance
   reset
-  tran 0.2n 28.5n 0 0.2n uic
+  tran 0.2n 28.5n 0 0.1n uic
   meas tran supply_level find v(vdd) at=13n
   meas tran probe_dout find v(dout) at=28.5n
   if probe_dout > 0.5 * supply_level

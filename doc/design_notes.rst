@@ -218,6 +218,17 @@ Trip bisection stopped near balance at sf_cold
    three cases. ``trip`` and the model bench's margin trip now take 0.1 ns, which cost about 12 % of a
    ``trip`` run (48.5 s for one sf_cold sample).
 
+A leg fault no longer passes LVS
+   The planted fault that draws both margin segments 30 % long was meant to pass LVS and move the model.
+   With signoff now comparing the merged resistor length, ``signoff extract`` refused the faulty layout,
+   so ``make merged`` could not build the column's netlist under that fault. The fault that moves the model
+   (``margin_leg_long``) now sizes the leg long in the schematic and the layout alike, which LVS cannot see.
+   Its first run ended the model bench with an error instead of a figure: the transistors' margin trip,
+   13.2 kOhm, lay outside the bisection's bracket of 7 to 14 kOhm. The bracket now reaches 20 kOhm, with
+   the probes at 9.5 and 12 kOhm around the 10.5 kOhm leg, and the model's margin trip reads 13.76 kOhm
+   at tt under the fault, outside its 8 to 13 kOhm row. The layout-only fault stays in the reference's own
+   configuration, where the drawn-leg rows catch it.
+
 Drawing rules met by the new blocks
    A single stacked via left its landing on the metal between two cuts below the minimum area
    (M2.d, M3.d, 0.144 um2): each such landing gets a 0.29 by 0.5 um pad. The shifter's ``ntap1`` taps at

@@ -6,16 +6,17 @@ option abstol=1e-10 vntol=1e-5 chgtol=1e-13
 save v(vdd) v(rd) v(dout) v(xcolumn.sae)
 alterparam range = 1
 
-* Probes at 0.9 and 1.1 times the leg narrow the bracket, then three bisection steps follow, with the
-* trip bench's 0.1 ns step for reads near balance.
+* Probes at 0.9 and 1.14 times the 10.5 kOhm leg narrow the bracket, then three bisection steps follow,
+* with the trip bench's 0.1 ns step for reads near balance. The bracket reaches 20 kOhm so that a leg
+* drawn far too long still gives a trip, and the model's figures, rather than a void run.
 * The read of a programmed cell also gives the strobe and access times of the model.
 set low = 7e3
-set high = 14e3
+set high = 20e3
 set sense_ns = 0
 set access_ns = 0
 set read_one = 0
 set read_zero = 0
-foreach resistance 9e3 11e3 0 0 0
+foreach resistance 9.5e3 12e3 0 0 0
   if $resistance = 0
     let next = sqrt($low * $high)
     set resistance = $&next

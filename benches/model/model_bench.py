@@ -120,7 +120,7 @@ def margin_trip(folder):
     found = figures(ngspice(folder, deck(folder, "margin_trip", "margin_trip.spice", includes=includes)),
                     ["transistor_margin_trip_kohm", "sense_ns", "access_ns", "read_one", "read_zero"])
     if found["read_one"] != 1 or found["read_zero"] != 1:
-        raise BenchError("the margin trip lies outside the bisection's bracket of 7 to 14 kOhm")
+        raise BenchError("the margin trip lies outside the bisection's bracket of 7 to 20 kOhm")
     return found
 
 

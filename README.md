@@ -10,8 +10,11 @@ for Solving OTP Memory Falsely Programmed Issues" (Section III): a gate-driven c
 also shuts the VPP switch and the access gates, so a fast edge on VPP never reaches the cells while a
 program ramp of 20 us or more passes.
 
-Circuits are hand-written ngspice subcircuits in `cells/`, one block a file. The sense amplifier, precharge and
-reference are also drawn, by the scripts in `layout/`, and simulated extracted. The boot sequencer is
+Circuits are hand-written ngspice subcircuits in `cells/`, one block a file. Seven leaf cells are also drawn,
+by the scripts in `layout/`: the sense amplifier, precharge, reference, VPP clamp, VPP switch, word-line
+shifter and the cell's two devices (`bitcell`). Every bench of the column simulates their extracted
+netlists. The five small logic cells (`wlb_boost`, `read_timer`, `row_gate`, `reference_select`,
+`dummy_bitline`) are still schematics. The boot sequencer is
 SystemVerilog in `rtl/`, and `model/` holds a real-number model of the column in SystemVerilog, whose
 parameters come from block simulations at the corner being judged. The datasheet is `doc/datasheet.rst`.
 
@@ -153,7 +156,8 @@ python3 -m pip install pytest matplotlib klayout
 |---|---|
 | `make column` | the main job: the whole column and its sequencer at tt, and a table of the bits read against the bits written |
 | `make test` | the tests: unit tests of the bench measurements, the open items, then `signoff run` on every configuration in `signoff/` |
-| `make layout` | draws the sense amplifier, precharge and reference into `build/layout/` |
+| `make layout` | draws the seven drawn cells into `build/layout/` |
+| `make merged` | extracts each drawn cell and writes its netlist with each device's fingers merged, which the column's benches simulate |
 | `make model` | the model bench at one corner (`CORNER=ss_cold`, default tt): block runs, the model's trips, the transistors' margin trip |
 | `make model-params` | rewrites `model/typical.params`, the model's parameters at tt for the sequencer's bench |
 | `make sequencer` | `sequencer_tb` and `sequencer_reset` in Icarus |
@@ -162,6 +166,8 @@ python3 -m pip install pytest matplotlib klayout
 | `make area` | the areas of the drawn blocks and an estimate of the whole column |
 | `make plots` | the pictures of the drawn blocks, and the datasheet's plots from the output of a whole `make test` in `build/signoff` |
 | `make crossings` | the shortest benches at the crossings of the specified ranges, outside CI (record in `doc/records/crossings.txt`) |
+| `make trip-spread` | both trips with 30 mismatch samples at sf_cold and fs_hot, outside CI (`JOBS=N` runs N at once; record in `doc/records/trip_spread.txt`) |
+| `make offset-causes` | the sense amplifier's offset, 100 samples at tt, on four netlists that separate its causes, outside CI (record in `doc/records/offset_causes.txt`) |
 
 `signoff` is the project's sign-off tool and must be installed; the project does not write or wrap its
 checks. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
@@ -193,12 +199,12 @@ The sequencer's weak-bit output is named `weak_bits`, because `weak` is a keywor
 | Folder | Contents |
 |---|---|
 | `cells/` | one block a file, and the top `otp_column.spice` |
-| `layout/` | the drawing scripts of the three drawn blocks, their shared helpers, the picture script and the area estimate of the column |
+| `layout/` | the drawing scripts of the seven drawn cells, their shared helpers, the picture script, the area estimate of the column, the finger merger of extracted netlists and the writer of a schematic with extracted wiring |
 | `benches/` | ngspice benches, the anti-fuse bench model, the sequencer's co-simulation shell, the measurement of the column bench, and the model bench with its block decks |
 | `rtl/` | the boot sequencer |
 | `model/` | the real-number model of the column, its trip printer and its parameters at tt |
 | `tb/` | the sequencer's testbench around the model and its reset test |
 | `flow/` | the sequencer's configuration, constraints, hooks and script for the stock OpenROAD flow |
-| `signoff/` | the column's configuration, the copy of the locked limits, one configuration per drawn block, the list of open items, and the crossing configurations run by hand |
+| `signoff/` | the column's configuration, the copy of the locked limits, one configuration per drawn block, the list of open items, and the configurations run by hand: crossings, the trip spread and the offset's causes |
 | `doc/` | the datasheet, the design review table, the design notes, recorded runs, the pictures and their script |
 | `tests/` | unit tests of the measurements with their cases, and the planted faults |

@@ -136,3 +136,62 @@ Writing the sequencer's bench around the model showed one fault of the sequencer
      - The sequencer starts the boot again, with the full wait, whenever ``ready`` drops before ``done``.
      - Case ``ready_drop_in_reads`` of ``sequencer_tb`` (row sequencer_bench): 69 failed checks with the
        former RTL, none now. The column bench never drops ``ready`` during its reads.
+
+Review of the drawn core, the model and the logic
+-------------------------------------------------
+
+A clean-clone run of the landing with three blocks drawn, the model and the sequencer was reviewed with
+cases of its own and a 30-sample trip spread. Its findings and where they now stand:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by, and figure
+   * - D1
+     - The design note put the sense amplifier's lower extracted offset sigma (3.43 against 5.08 mV at tt,
+       30 samples) down to each drawn finger drawing its own mismatch, which the kit's area scaling
+       contradicts.
+     - The causes were separated with 100 samples at tt on four netlists, and the design note and the
+       datasheet line were rewritten from that run.
+     - ``make offset-causes`` (``doc/records/offset_causes.txt``): sigma 4.90 mV on the schematic, 4.08 mV
+       with Magic's wiring capacitors added, 3.53 mV extracted with fingers merged, 3.14 mV extracted. The
+       wiring and the extracted devices' junctions account for the drop; one draw per finger is not
+       established.
+   * - D2
+     - LVS was said not to compare resistor bodies, so a margin leg drawn 10 % long would pass it and
+       every trip row.
+     - Rows normal_leg_drawn and margin_leg_drawn hold each leg of the drawn reference within 2 % of the
+       schematic's value at tt (93.4 and 10.55 kOhm); a pending row starting with 'tool:' records what LVS
+       leaves out.
+     - Reference configuration at tt: 93.39 and 10.545 kOhm. A +10 % variant (segments 22.3 um), run once
+       outside CI (``doc/records/margin_leg_plus10.txt``), misses margin_leg_drawn at 11.60 kOhm, meets
+       margin_leg at every corner, and fails signoff 1.6c's LVS on the merged length (44.6 against
+       40.5 um), so this signoff does compare a resistor's length. The margin-segment fault fails both
+       margin rows of the reference.
+   * - D3
+     - No fault reran the model bench, and the only schematic fault, ``enable_hold_removed``, sat in the
+       VPP switch, which is now drawn.
+     - ``margin_leg_long`` sizes the margin leg 30 % long in schematic and layout and is judged on the new
+       row model_margin_window (the model's own margin trip within 8 to 13 kOhm, five corners).
+       ``dummy_access_on`` puts a dummy cell's access gate on vdd in ``dummy_bitline``, a schematic cell,
+       and is judged on trip_normal. ``enable_hold_removed`` now makes its slip in the switch's schematic
+       and drawn layout alike.
+     - Runs of each patch on a copy at tt: the model's margin trip reads 13.76 kOhm; the trips read
+       155.8 and 13.79 kOhm (the top of each bisection) at tt, ss_cold and fs_hot; the pulse row reads
+       2.97 uA at a held vdd of 0.7 V. All three are ``[[fault]]`` entries of ``signoff/otp_column.toml``
+       and run in CI.
+   * - D4
+     - With 30 samples the margin trip's mean minus 3 sigma was 7.89 kOhm at sf_cold, below 8.
+     - The margin segments are 20.25 um instead of 19.1 um (leg 10.55 instead of 9.95 kOhm at tt).
+     - ``make trip-spread`` (``doc/records/trip_spread.txt``), 30 samples: margin trip mean 9.44, sigma
+       0.42 kOhm at sf_cold (mean minus 3 sigma 8.18) and mean 11.77, sigma 0.39 kOhm at fs_hot (mean plus
+       3 sigma 12.95); normal trip 79.3 and 99.6 kOhm, sigma 5.8 and 5.4 kOhm.
+   * - D5
+     - The comment of ``input_pair_drain_crossed.patch`` said one quarter of the cross-quad was crossed.
+     - It now says that the mirrored routine moves both second-row stubs, so each drain collects half of
+       its current (two of four fingers) from the other input.
+     - The patch's first lines; the fault still fails the sense amplifier's LVS in CI.

@@ -88,20 +88,12 @@ crossings: rtl merged
 	status=0; \
 	$(SIGNOFF) sim signoff/crossings/otp_column_crossings.toml read_cells trip cell_path pulse program \
 	    --corner $(CROSSINGS) --samples 0 --out build/crossings/column || status=1; \
-	$(SIGNOFF) sim signoff/crossings/sense_amp_crossings.toml sense_offset --corner $(CROSSINGS) --samples 0 \
-	    --out build/crossings/sense_amp || status=1; \
-	$(SIGNOFF) sim signoff/crossings/precharge_crossings.toml release --corner $(CROSSINGS) \
-	    --out build/crossings/precharge || status=1; \
-	$(SIGNOFF) sim signoff/crossings/reference_crossings.toml leg --corner $(CROSSINGS) \
-	    --out build/crossings/reference || status=1; \
-	$(SIGNOFF) sim signoff/crossings/vpp_clamp_crossings.toml trigger --corner $(CROSSINGS) \
-	    --out build/crossings/vpp_clamp || status=1; \
-	$(SIGNOFF) sim signoff/crossings/vpp_switch_crossings.toml switch_on --corner $(CROSSINGS) \
-	    --out build/crossings/vpp_switch || status=1; \
-	$(SIGNOFF) sim signoff/crossings/wl_shifter_crossings.toml release --corner $(CROSSINGS) \
-	    --out build/crossings/wl_shifter || status=1; \
-	$(SIGNOFF) sim signoff/crossings/bitcell_crossings.toml current --corner $(CROSSINGS) \
-	    --out build/crossings/bitcell || status=1; \
+	for pair in sense_amp:sense_offset precharge:release reference:leg vpp_clamp:trigger vpp_switch:switch_on \
+	    wl_shifter:release bitcell:current; do \
+	  block=$${pair%%:*}; \
+	  $(SIGNOFF) sim signoff/crossings/$${block}_crossings.toml $${pair#*:} --corner $(CROSSINGS) --samples 0 \
+	      --out build/crossings/$$block || status=1; \
+	done; \
 	exit $$status
 
 # sense amplifier offset, 100 samples at tt, on the schematic, on the schematic with the extracted wiring

@@ -111,6 +111,48 @@ def label(top, metal, name, x, y):
     top.shapes(top.layout().layer(*text_layer)).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
 
 
+def poly_contact(top, x, y):
+    """A poly pad with its contact and Metal1 at (x, y)."""
+    box(top, GATPOLY, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    box(top, CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    box(top, METAL1, x - 0.13, y - 0.13, x + 0.13, y + 0.13)
+
+
+class Mos:
+    """A kit MOS PCell placed in top with its active's lower-left corner at (x, y)."""
+
+    def __init__(self, top, kind, x, y, w, l, ng=1):
+        place(top, pcell(top.layout(), kind, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng)), x, y)
+        pitch = l + 0.38
+        self.cell = top
+        self.l = l
+        self.right = x + 0.3 + ng * pitch
+        self.stripes = [x + 0.15 + i * pitch for i in range(ng + 1)]
+        self.fingers = [x + 0.34 + l / 2 + i * pitch for i in range(ng)]
+        self.bottom, self.top = y, y + w / ng
+
+    def stripe(self, index, y):
+        """Extends a source or drain stripe on Metal1 to height y."""
+        x = self.stripes[index]
+        box(self.cell, METAL1, x - 0.08, min(y, self.bottom), x + 0.08, max(y, self.top))
+
+    def gate(self, side, pad_x, fingers=None, reach=0.35, height=0.3):
+        """Joins fingers (all by default) with a poly bar beyond the top (side 1) or bottom (side -1),
+        contacted at pad_x; returns the contact's centre."""
+        edge = self.top if side > 0 else self.bottom
+        y = edge + side * reach
+        half = self.l / 2
+        chosen = [self.fingers[index] for index in fingers] if fingers is not None else self.fingers
+        for x in chosen:
+            box(self.cell, GATPOLY, x - half, edge + side * 0.1, x + half, y)
+        left = min(min(chosen) - half, pad_x - 0.15)
+        right = max(max(chosen) + half, pad_x + 0.15)
+        box(self.cell, GATPOLY, left, y - height / 2, right, y + height / 2)
+        box(self.cell, CONT, pad_x - 0.08, y - 0.08, pad_x + 0.08, y + 0.08)
+        box(self.cell, METAL1, pad_x - 0.15, y - 0.15, pad_x + 0.15, y + 0.15)
+        return pad_x, y
+
+
 def shapes_bbox(cell, layer):
     """Bounding box, um, of one layer's shapes in cell and below it."""
     region = db.Region(cell.begin_shapes_rec(cell.layout().layer(*layer)))

@@ -37,12 +37,6 @@ def gate(x0, k):
     return x0 + GATE + PITCH * k
 
 
-def poly_contact(top, x, y):
-    kit.box(top, kit.GATPOLY, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    kit.box(top, kit.CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    kit.box(top, kit.METAL1, x - 0.13, y - 0.13, x + 0.13, y + 0.13)
-
-
 def stripe(top, x, y1, y2):
     kit.box(top, kit.METAL1, x - STRIPE / 2, y1, x + STRIPE / 2, y2)
 
@@ -60,7 +54,7 @@ def main():
     chain_x = -1.5 * PITCH - COLUMN
     kit.place(top, chain, chain_x, CHAIN)
     kit.box(top, kit.GATPOLY, gate(chain_x, 0) - 0.065, CHAIN - 0.5, gate(chain_x, 2) + 0.065, CHAIN - 0.1)
-    poly_contact(top, 0, CHAIN - 0.35)
+    kit.poly_contact(top, 0, CHAIN - 0.35)
 
     # driver and dummy: vss | bl | vss | rbl | vss, driver gates left, dummy gates right
     strip = kit.pcell(layout, "nmos", w="8u", l="0.13u", ng="4")
@@ -68,7 +62,7 @@ def main():
     kit.place(top, strip, strip_x, STRIP)
     for sign in (-1, 1):
         kit.box(top, kit.GATPOLY, sign * 0.19, STRIP + 2.1, sign * 1.65, STRAP + 0.15)
-        poly_contact(top, sign * 1.5, STRAP)
+        kit.poly_contact(top, sign * 1.5, STRAP)
         wire(top, kit.METAL1, [(sign * 1.5, STRAP), (sign * SIDE, STRAP)])
         kit.via1(top, sign * SIDE, STRAP)
 
@@ -120,7 +114,7 @@ def main():
     gates = [("drive_inverter", 0, middle), ("drive_nand", 0, low), ("drive_nand", 1, high),
              ("release_nor", 0, high), ("release_nor", 1, middle), ("pre_inverter", 0, low)]
     for name, k, y in gates:
-        poly_contact(top, gate(slices[name][0], k), y)
+        kit.poly_contact(top, gate(slices[name][0], k), y)
 
     # supply columns to the rails
     n_supply = [("drive_inverter", 0), ("drive_nand", 0), ("release_nor", 0), ("release_nor", 2),

@@ -16,38 +16,6 @@ layout = kit.new_layout()
 top = layout.create_cell("sense_amp")
 
 
-class Device:
-    """A kit MOS PCell with its active's lower-left corner at (x, y)."""
-
-    def __init__(self, kind, x, y, w, l, ng=1):
-        kit.place(top, kit.pcell(layout, kind, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng)), x, y)
-        pitch = l + 0.38
-        self.l = l
-        self.stripes = [x + 0.15 + i * pitch for i in range(ng + 1)]
-        self.fingers = [x + 0.34 + l / 2 + i * pitch for i in range(ng)]
-        self.bottom, self.top = y, y + w / ng
-
-    def stripe(self, index, y):
-        """Extends a source or drain stripe on Metal1 to height y."""
-        x = self.stripes[index]
-        kit.box(top, M1, x - 0.08, min(y, self.bottom), x + 0.08, max(y, self.top))
-
-    def gate(self, fingers, side, pad_x, reach=0.35):
-        """Joins fingers with a poly bar beyond the top (side 1) or bottom (side -1) and contacts it at pad_x."""
-        edge = self.top if side > 0 else self.bottom
-        y = edge + side * reach
-        half = self.l / 2
-        for index in fingers:
-            x = self.fingers[index]
-            kit.box(top, POLY, x - half, edge + side * 0.1, x + half, y)
-        left = min(min(self.fingers[i] for i in fingers) - half, pad_x - 0.15)
-        right = max(max(self.fingers[i] for i in fingers) + half, pad_x + 0.15)
-        kit.box(top, POLY, left, y - 0.15, right, y + 0.15)
-        kit.box(top, kit.CONT, pad_x - 0.08, y - 0.08, pad_x + 0.08, y + 0.08)
-        kit.box(top, M1, pad_x - 0.15, y - 0.15, pad_x + 0.15, y + 0.15)
-        return pad_x, y
-
-
 def wire(layer, *points):
     kit.path(top, layer, points, LINE if layer == M1 else WIDE)
 
@@ -88,14 +56,14 @@ for y in (5.7, 33.05):
 
 # input pair: a cross-quad of 8 um halves, row 1 A B, row 2 B A, with a dummy finger at each end
 ROW2, ROW1 = 14.0, 18.6
-rows = [Device("pmos", -2.79, y, 24, 0.5, 6) for y in (ROW1, ROW2)]
+rows = [kit.Mos(top, "pmos", -2.79, y, 24, 0.5, 6) for y in (ROW1, ROW2)]
 for row in rows:
     for index in (0, 1, 3, 5, 6):
         row.stripe(index, ROW2)
         row.stripe(index, ROW1 + 4)
 for row, side in ((rows[0], 1), (rows[1], -1)):
-    row.gate([1, 2], side, -0.88)
-    row.gate([3, 4], side, 0.88)
+    row.gate(side, -0.88, fingers=[1, 2])
+    row.gate(side, 0.88, fingers=[3, 4])
 # dummies of both rows share one poly column and one contact in the gap, tied to the tail
 middle = ROW2 + 4.3
 for dummy, stripes in ((0, (0, 1)), (5, (5, 6))):
@@ -151,8 +119,8 @@ mirrored(inputs)
 
 # tail sources: xtail (sae_b) on the left, xtail_late (late_b) on the right
 TAIL_Y = 24.4
-tail_weak = Device("pmos", -2.23, TAIL_Y, 2, 0.5, 2)
-tail_late = Device("pmos", 0.54, TAIL_Y, 4, 0.13, 2)
+tail_weak = kit.Mos(top, "pmos", -2.23, TAIL_Y, 2, 0.5, 2)
+tail_late = kit.Mos(top, "pmos", 0.54, TAIL_Y, 4, 0.13, 2)
 rows[0].stripe(3, 24.1)
 wire(M2, (-1.2, 24.1), (1.2, 24.1))
 for device in (tail_weak, tail_late):
@@ -161,20 +129,20 @@ for device in (tail_weak, tail_late):
     device.stripe(2, 27.15)
 for x in (-1.2, 0.0, 1.2):
     via12(x, 24.1)
-weak_pad = tail_weak.gate([0, 1], 1, -1.2)
-late_pad = tail_late.gate([0, 1], 1, 1.2)
+weak_pad = tail_weak.gate(1, -1.2, fingers=[0, 1])
+late_pad = tail_late.gate(1, 1.2, fingers=[0, 1])
 
 
 # latch: PMOS over NMOS on each side, reset devices between them
 def latch(sign):
     centre = -1.5 * sign
-    pmos = Device("pmos", centre - 0.73, 10.65, 4, 0.2, 2)
-    nmos = Device("nmos", centre - 1.03, 6.35, 2, 0.5, 2)
+    pmos = kit.Mos(top, "pmos", centre - 0.73, 10.65, 4, 0.2, 2)
+    nmos = kit.Mos(top, "nmos", centre - 1.03, 6.35, 2, 0.5, 2)
     reset_x = centre - 1.17 if sign > 0 else centre - 0.15
-    reset = Device("nmos", reset_x, 8.25, 1, 0.13, 2)
+    reset = kit.Mos(top, "nmos", reset_x, 8.25, 1, 0.13, 2)
     inner = -0.92 * sign
-    pmos.gate([0, 1], -1, inner)
-    nmos.gate([0, 1], 1, inner)
+    pmos.gate(-1, inner, fingers=[0, 1])
+    nmos.gate(1, inner, fingers=[0, 1])
     wire(M1, (inner, 7.7), (inner, 10.3))
     wire(M1, (centre, 7.35), (centre, 10.65))
     for index in (0, 2):
@@ -191,7 +159,7 @@ def latch(sign):
     reset.stripe(1, 7.7)
     nmos.stripe(0 if sign > 0 else 2, 7.7)
     wire(M1, (reset.stripes[1], 7.7), (nmos_outer, 7.7))
-    reset_pad = reset.gate([0, 1], 1, reset.stripes[1])
+    reset_pad = reset.gate(1, reset.stripes[1], fingers=[0, 1])
     wire(M1, reset_pad, (reset_pad[0], 9.7))
     via12(reset_pad[0], 9.7)
     # cross-coupling: this side's drain to the other side's gates
@@ -223,12 +191,12 @@ LOGIC_P, LOGIC_N = 28.2, 31.4
 
 
 def inverter(drain, pmos_w, pmos_l, nmos_w, nmos_l):
-    pmos = Device("pmos", drain - 0.53 - pmos_l, LOGIC_P, pmos_w, pmos_l)
-    nmos = Device("nmos", drain - 0.53 - nmos_l, LOGIC_N, nmos_w, nmos_l)
+    pmos = kit.Mos(top, "pmos", drain - 0.53 - pmos_l, LOGIC_P, pmos_w, pmos_l)
+    nmos = kit.Mos(top, "nmos", drain - 0.53 - nmos_l, LOGIC_N, nmos_w, nmos_l)
     pmos.stripe(0, 27.85)
     nmos.stripe(0, 32.7)
-    low = pmos.gate([0], 1, drain - 0.5)
-    high = nmos.gate([0], -1, drain - 0.5)
+    low = pmos.gate(1, drain - 0.5, fingers=[0])
+    high = nmos.gate(-1, drain - 0.5, fingers=[0])
     wire(M1, low, high)
     wire(M1, (drain, pmos.top), (drain, LOGIC_N))
 
@@ -252,16 +220,16 @@ OUT_P, OUT_N, GAP = 1.4, 4.1, 3.75
 
 def nor_half(sign):
     centre = -1.9 * sign
-    pmos = Device("pmos", centre - 0.66, OUT_P, 4, 0.13, 2)
-    nmos = Device("nmos", centre - 0.66, OUT_N, 1, 0.13, 2)
+    pmos = kit.Mos(top, "pmos", centre - 0.66, OUT_P, 4, 0.13, 2)
+    nmos = kit.Mos(top, "nmos", centre - 0.66, OUT_N, 1, 0.13, 2)
     outer, inner = (0, 2) if sign > 0 else (2, 0)
     pmos.stripe(outer, 0.95)
     nmos.stripe(0, 5.4)
     nmos.stripe(2, 5.4)
     for x in pmos.fingers:
         kit.box(top, POLY, x - 0.065, pmos.top, x + 0.065, nmos.bottom)
-    pad = pmos.gate([0 if sign > 0 else 1], 1, centre - 0.95 * sign)
-    pmos.gate([1 if sign > 0 else 0], 1, centre + 0.95 * sign)
+    pad = pmos.gate(1, centre - 0.95 * sign, fingers=[0 if sign > 0 else 1])
+    pmos.gate(1, centre + 0.95 * sign, fingers=[1 if sign > 0 else 0])
     wire(M1, (centre, OUT_N), (centre, GAP), (pmos.stripes[inner], GAP), (pmos.stripes[inner], pmos.top))
     # out_n or out_p from the latch
     drain = -1.5 * sign
@@ -283,12 +251,12 @@ kit.label(top, M2, "hold", 0.0, 4.4)
 kit.label(top, M3, "hold_b", 0.0, 4.3)
 
 # dout inverter
-dout_p = Device("pmos", 3.24, OUT_P, 2, 0.13)
-dout_n = Device("nmos", 3.24, OUT_N, 1, 0.13)
+dout_p = kit.Mos(top, "pmos", 3.24, OUT_P, 2, 0.13)
+dout_n = kit.Mos(top, "nmos", 3.24, OUT_N, 1, 0.13)
 dout_p.stripe(0, 0.95)
 dout_n.stripe(0, 5.4)
 kit.box(top, POLY, dout_p.fingers[0] - 0.065, dout_p.top, dout_p.fingers[0] + 0.065, dout_n.bottom)
-dout_p.gate([0], 1, 3.4)
+dout_p.gate(1, 3.4, fingers=[0])
 wire(M1, (3.9, dout_p.top), (3.9, OUT_N))
 via12(3.9, 2.4)
 wire(M2, (3.9, 2.4), (3.9, 0.0))

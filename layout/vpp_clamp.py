@@ -17,38 +17,6 @@ layout = kit.new_layout()
 top = layout.create_cell("vpp_clamp")
 
 
-class Device:
-    """A kit MOS PCell with its active's lower-left corner at (x, y)."""
-
-    def __init__(self, kind, x, y, w, l, ng=1):
-        kit.place(top, kit.pcell(layout, kind, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng)), x, y)
-        pitch = l + 0.38
-        self.l = l
-        self.right = x + 0.3 + ng * pitch
-        self.stripes = [x + 0.15 + i * pitch for i in range(ng + 1)]
-        self.fingers = [x + 0.34 + l / 2 + i * pitch for i in range(ng)]
-        self.bottom, self.top = y, y + w / ng
-
-    def stripe(self, index, y):
-        """Extends a source or drain stripe on Metal1 to height y."""
-        x = self.stripes[index]
-        kit.box(top, M1, x - 0.08, min(y, self.bottom), x + 0.08, max(y, self.top))
-
-    def gate(self, side, pad_x, reach=0.35, height=0.3):
-        """Joins every finger with a poly bar beyond the top (side 1) or bottom (side -1), contacted at pad_x."""
-        edge = self.top if side > 0 else self.bottom
-        y = edge + side * reach
-        half = self.l / 2
-        for x in self.fingers:
-            kit.box(top, POLY, x - half, edge + side * 0.1, x + half, y)
-        left = min(self.fingers[0] - half, pad_x - 0.15)
-        right = max(self.fingers[-1] + half, pad_x + 0.15)
-        kit.box(top, POLY, left, y - height / 2, right, y + height / 2)
-        kit.box(top, kit.CONT, pad_x - 0.08, y - 0.08, pad_x + 0.08, y + 0.08)
-        kit.box(top, M1, pad_x - 0.15, y - 0.15, pad_x + 0.15, y + 0.15)
-        return pad_x, y
-
-
 def wire(layer, *points, width=LINE):
     kit.path(top, layer, points, width)
 
@@ -101,7 +69,7 @@ stack(*ISLAND, 2, 5, 2, 2)
 
 # clamp NMOS: 20 fingers of 10 um; vss strap over the lower half, vpp strap over the upper half
 CLAMP_X, CLAMP_Y = 14.0, 4.0
-clamp = Device("nmosHV", CLAMP_X, CLAMP_Y, 200, 0.45, 20)
+clamp = kit.Mos(top, "nmosHV", CLAMP_X, CLAMP_Y, 200, 0.45, 20)
 GATE_X = CLAMP_X - 0.7
 bottom_pad = clamp.gate(-1, GATE_X, reach=0.44, height=0.5)
 top_pad = clamp.gate(1, GATE_X, reach=0.44, height=0.5)
@@ -137,10 +105,10 @@ kit.label(top, M1, "gate", GATE_X, CLAMP_Y + 5.0)
 
 # drivers: clamp gate inverter (left) and trig_fast inverter (right), PMOS in the pad's n-well above
 N_ROW, P_ROW = 33.0, 38.0
-drive_n = Device("nmosHV", 15.95, N_ROW, 2, 0.45)
-drive_p = Device("pmosHV", 16.0, P_ROW, 10, 0.4, 2)
-fast_n = Device("nmosHV", 19.45, N_ROW, 1, 0.45)
-fast_p = Device("pmosHV", 19.5, P_ROW, 2, 0.4)
+drive_n = kit.Mos(top, "nmosHV", 15.95, N_ROW, 2, 0.45)
+drive_p = kit.Mos(top, "pmosHV", 16.0, P_ROW, 10, 0.4, 2)
+fast_n = kit.Mos(top, "nmosHV", 19.45, N_ROW, 1, 0.45)
+fast_p = kit.Mos(top, "pmosHV", 19.5, P_ROW, 2, 0.4)
 kit.box(top, kit.THICKGATEOX, 15.2, N_ROW - 0.6, 21.4, P_ROW + 5.62)
 N_TAP = 44.0
 kit.box(top, kit.NWELL, 15.2, P_ROW - 0.62, 21.4, N_TAP + 1.24)

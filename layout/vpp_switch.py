@@ -44,12 +44,6 @@ def wire(layer, *points, width=None):
     kit.path(top, layer, points, width or (LINE if layer == M1 else TRACK))
 
 
-def poly_contact(x, y):
-    kit.box(top, POLY, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    kit.box(top, kit.CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    kit.box(top, M1, x - 0.13, y - 0.13, x + 0.13, y + 0.13)
-
-
 def landing(x, y, low=None, high=None):
     """Metal1 under a lone Via1, grown to the minimum Metal1 area."""
     low = y - 0.175 if low is None else low
@@ -141,7 +135,7 @@ TRIG_B_X = 1.4
 for x in lift.fingers:
     kit.box(top, POLY, x - 0.2, BAR[0], x + 0.2, Y4)
 kit.box(top, POLY, TRIG_B_X - 0.15, BAR[0], lift.fingers[-1] + 0.2, BAR[1])
-poly_contact(TRIG_B_X, BAR_Y)
+kit.poly_contact(top, TRIG_B_X, BAR_Y)
 kit.via1(top, TRIG_B_X, BAR_Y)
 landing(TRIG_B_X, BAR_Y)
 
@@ -186,7 +180,7 @@ kit.via1(top, source_x, sum(VSS_RAIL) / 2)
 trig_fast_x = discharge.fingers[0] + 1.05
 kit.box(top, POLY, discharge.fingers[0] - 0.225, BAR[0], discharge.fingers[0] + 0.225, Y4)
 kit.box(top, POLY, discharge.fingers[0] - 0.225, BAR[0], trig_fast_x + 0.15, BAR[1])
-poly_contact(trig_fast_x, BAR_Y)
+kit.poly_contact(top, trig_fast_x, BAR_Y)
 kit.via1(top, trig_fast_x, BAR_Y)
 landing(trig_fast_x, BAR_Y)
 wire(M2, (trig_fast_x, BAR_Y), (trig_fast_x, TRIG_FAST_Y))

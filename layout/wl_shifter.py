@@ -36,13 +36,6 @@ def wire(layer, *points, width=None):
     kit.path(top, layer, points, width or (LINE if layer == M1 else WIDE))
 
 
-def contact(x, y):
-    """Poly pad with its contact and Metal1."""
-    kit.box(top, POLY, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    kit.box(top, kit.CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    kit.box(top, M1, x - 0.13, y - 0.13, x + 0.13, y + 0.13)
-
-
 def stripe(x, y1, y2):
     kit.box(top, M1, x - 0.08, min(y1, y2), x + 0.08, max(y1, y2))
 
@@ -65,7 +58,7 @@ kit.place(top, out_p, OUT_P, P_BOTTOM)
 BAR = (P_BOTTOM - 0.48, P_BOTTOM - 0.18)
 BAR_PAD = 5.65
 kit.box(top, POLY, BAR_PAD - 0.15, BAR[0], OUT_P + 6.2, BAR[1])
-contact(BAR_PAD, (BAR[0] + BAR[1]) / 2)
+kit.poly_contact(top, BAR_PAD, (BAR[0] + BAR[1]) / 2)
 kit.box(top, POLY, OUT_N + 0.34, N_BOTTOM + 2.1, OUT_N + 0.79, BAR[0] + 0.05)
 OUT_BUS = (2.4, 2.7)
 for k in range(9):
@@ -87,9 +80,9 @@ for x0 in (KEEP_Y, KEEP_X):
 Y_PAD = (3.3, 4.85)
 X_PAD = (4.0, 3.85)
 kit.box(top, POLY, Y_PAD[0] - 0.15, Y_PAD[1] - 0.15, KEEP_X - 0.4, Y_PAD[1] + 0.15)
-contact(*Y_PAD)
+kit.poly_contact(top, *Y_PAD)
 kit.box(top, POLY, KEEP_Y + 0.1, X_PAD[1] - 0.15, X_PAD[0] + 0.15, X_PAD[1] + 0.15)
-contact(*X_PAD)
+kit.poly_contact(top, *X_PAD)
 
 # x: down_set drain, keep_x drain, keep_y gate, the output gates
 x_drain = DOWN_SET + 0.98
@@ -115,7 +108,7 @@ gate_x = INVERTER + 0.405
 kit.box(top, POLY, gate_x - 0.065, N_BOTTOM + 0.9, gate_x + 0.065, INV_P_BOTTOM - 0.1)
 IN_PAD = (INVERTER - 0.05, 1.45)
 kit.box(top, POLY, IN_PAD[0] - 0.15, IN_PAD[1] - 0.15, gate_x + 0.065, IN_PAD[1] + 0.15)
-contact(*IN_PAD)
+kit.poly_contact(top, *IN_PAD)
 inb_x = INVERTER + 0.66
 stripe(inb_x, N_BOTTOM + 0.74, INV_P_BOTTOM)
 stripe(INVERTER + 0.15, N_BOTTOM, VSS_RAIL[1] - 0.1)

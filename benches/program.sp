@@ -83,6 +83,9 @@ vsense15 wlp15 top15 0
 xfuse15 top15 fa15 antifuse r=1e12 leak=1u
 
 .control
+* Currents below 0.1 nA and charges below 0.1 fC do not hold the step back, as in the read benches. With
+* the drawn switch the ramp stopped again at ss_cold near 6.2 us, where unsettled falls and wle and ready rise.
+option abstol=1e-10 vntol=1e-5 chgtol=1e-13
 save vpp xcolumn.vpp_col xcolumn.trig_b i(vpad) i(vload_sense) i(vsense0) i(vsense1) i(vsense2)
 + i(vsense3) i(vsense4) i(vsense5) i(vsense6) i(vsense7) i(vsense8) i(vsense9) i(vsense10)
 + i(vsense11) i(vsense12) i(vsense13) i(vsense14) i(vsense15)

@@ -12,8 +12,10 @@ of about 1 us, after Circuit D of "ESD Avoiding Circuits for Solving OTP Memory 
 Issues" (Section III), also shuts the VPP switch and the access gates, so a fast edge on VPP never
 reaches the cells while a program ramp of 20 us or more passes.
 
-The circuits are ngspice subcircuits. The sense amplifier, precharge and reference are drawn and are
-simulated as extracted layouts (capacitance only), and every other block is simulated as its schematic.
+The circuits are ngspice subcircuits. Seven leaf cells are drawn and simulated as extracted layouts
+(capacitance only): the sense amplifier, precharge, reference, VPP clamp, VPP switch, word-line shifter
+and cell. The five small logic cells (``wlb_boost``, ``read_timer``, ``row_gate``, ``reference_select``
+and ``dummy_bitline``) are simulated as schematics.
 The anti-fuse is a bench model, a resistor for a programmed cell (1 to 5 kOhm when well programmed, up to
 30 kOhm when weak) and a leakage of up to 1 uA for a blank one.
 
@@ -116,8 +118,7 @@ With VPP tied to VDD, a fast power-up looks like an ESD edge to the RC trigger, 
 across the supply until the trigger has charged, and ``ready`` stays low meanwhile. The supply must deliver
 this current at power-up, and the sequencer waits for ``ready`` and then at least 4 us before its first
 read. The ``power_up`` bench (``make power-up``, one column idle, supplies ramped together from zero in
-100 ns, schematic with the three drawn blocks extracted; run outside CI, record in
-``doc/records/power_up.txt``) gives:
+100 ns, seven drawn cells extracted; run outside CI, record in ``doc/records/power_up.txt``) gives:
 
 .. list-table:: Power-up current with VPP tied to VDD, 100 ns ramp
    :header-rows: 1
@@ -374,6 +375,71 @@ samples a corner. Rows marked "own" are the project's, and stretch rows gate not
      - 1
      - 1
 
+Program path
+~~~~~~~~~~~~
+
+In program mode P4 carries the 4 mA load and the cells. Its channel is 21.99 Ohm at fs_hot, the corner
+where the hv PMOS is weakest, both in the column's program bench and on the drawn switch's own bench
+(row p4_resistance, at most 30 Ohm). Extraction gives capacitance only, so the resistance of the drawn
+metal and vias from the ``vpp`` pin through P4 to the ``vpp_col`` pin was worked out by hand from the
+layout, with the largest sheet and via resistances of the kit's process specification raised by 27 to
+30 % for 105 C. The two Metal3 buses along P4 (6.8 and 4.9 um wide) and the 35 finger straps, each with
+24 Via1, 11 Via2 and 29 contacts, solved as a ladder, add about 1.3 Ohm at fs_hot (0.75 Ohm typical).
+P4 plus wiring is then about 23.3 Ohm against the 30 Ohm budget of "OTP column architecture" (section
+"Budgets"), and program_drop would read about 93 mV instead of the simulated 88 mV, against 150 mV. At
+4 mA the buses run at 0.59 and 0.82 mA/um, 29 % and 41 % of the kit's allowed density at 105 C, and each
+finger stripe carries at most 0.23 mA on a Metal2 strap rated for 0.8 mA.
+
+Trip spread under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trip rows are nominal. Their spread over mismatch is recorded by ``make trip-spread`` (30 fixed-seed
+samples at sf_cold and fs_hot, the corners where the margin trip sits nearest each end of its window;
+``doc/records/trip_spread.txt``), with the seven drawn cells extracted:
+
+.. list-table:: Trips under mismatch (kOhm), make trip-spread
+   :header-rows: 1
+   :widths: 14 12 12 12 12 12 26
+
+   * - Trip
+     - Corner
+     - Mean
+     - Sigma
+     - Least
+     - Greatest
+     - Mean minus / plus 3 sigma
+   * - margin
+     - sf_cold
+     - 9.44
+     - 0.42
+     - 8.59
+     - 10.33
+     - 8.18 / 10.70
+   * - margin
+     - fs_hot
+     - 11.77
+     - 0.39
+     - 11.17
+     - 12.60
+     - 10.59 / 12.95
+   * - normal
+     - sf_cold
+     - 79.3
+     - 5.79
+     - 67.6
+     - 93.3
+     - 61.9 / 96.7
+   * - normal
+     - fs_hot
+     - 99.6
+     - 5.44
+     - 88.8
+     - 113.2
+     - 83.3 / 116.0
+
+Both margin-trip bands lie inside 8 to 13 kOhm, 0.18 kOhm clear of the lower end at sf_cold and 0.05 kOhm
+clear of the upper end at fs_hot; 30 samples give each sigma a standard error of about 13 %.
+
 Real-number model and sequencer
 -------------------------------
 
@@ -563,15 +629,16 @@ wcs), a crossing where it once failed.
 Area
 ----
 
-Only the sense amplifier, precharge and reference are drawn. Their areas are the bounding boxes of their
-layouts, as signoff reports them. The rest of the column is an estimate by ``layout/area_estimate.py``
-(``make area``). It places the kit PCell of each schematic device at its W, L and finger count, sums the
-bounding boxes, and multiplies them by the largest wiring factor of the drawn blocks (drawn area over the
-same sum for their own devices): 2.87 for the reference, 2.88 for the sense amplifier and 3.69 for the
-precharge, so 3.69. The estimate leaves out the anti-fuses (a bench model with no layout) and the routing
-between blocks.
+Seven leaf cells are drawn: the sense amplifier, precharge, reference, VPP clamp, VPP switch, word-line
+shifter and cell. Their areas are the bounding boxes of their layouts, as signoff reports them. The five
+small logic cells that are still schematics are estimated by ``layout/area_estimate.py`` (``make area``):
+it places the kit PCell of each schematic device at its W, L and finger count, sums the bounding boxes,
+and multiplies them by the largest wiring factor of the drawn cells (drawn area over the same sum for
+their own devices). That factor is the precharge's, 3.69; the others range from 0.84 (the switch, whose
+devices sit under its decoupling capacitor) to 2.88. The anti-fuses (a bench model with no layout) and
+the routing between cells are not counted.
 
-.. list-table:: Area of the column (um2)
+.. list-table:: Area of the column (um2), make area on the committed layouts
    :header-rows: 1
    :widths: 24 10 14 14 38
 
@@ -580,6 +647,21 @@ between blocks.
      - Each
      - Total
      - Source
+   * - wl_shifter
+     - 18
+     - 174.1
+     - 3134
+     - drawn
+   * - vpp_clamp
+     - 1
+     - 3111
+     - 3111
+     - drawn (3 pF trigger cmim, 200 um clamp)
+   * - vpp_switch
+     - 1
+     - 1807
+     - 1807
+     - drawn (350 um P4 under the 2.4 pF decoupling)
    * - reference
      - 1
      - 992.8
@@ -590,26 +672,16 @@ between blocks.
      - 317.7
      - 317.7
      - drawn
+   * - bitcell
+     - 16
+     - 14.2
+     - 226.7
+     - drawn
    * - precharge
      - 1
      - 117.7
      - 117.7
      - drawn
-   * - vpp_clamp
-     - 1
-     - 10379
-     - 10379
-     - estimate (3 pF trigger cmim, 200 um clamp)
-   * - vpp_switch
-     - 1
-     - 7973
-     - 7973
-     - estimate (350 um P4, 2.4 pF decoupling)
-   * - wl_shifter
-     - 18
-     - 305.1
-     - 5492
-     - estimate (16 rows, reference, enable)
    * - wlb_boost
      - 1
      - 2456
@@ -625,11 +697,6 @@ between blocks.
      - 33.5
      - 535.3
      - estimate
-   * - bitcell
-     - 16
-     - 25.8
-     - 412.4
-     - estimate
    * - dummy_bitline
      - 1
      - 360.8
@@ -643,11 +710,12 @@ between blocks.
    * - column
      -
      -
-     - 31035
-     - 1428 drawn, 29607 estimated
+     - 15057
+     - 9706 drawn, 5350 estimated
 
-The capacitors and the large hv devices of the VPP path take most of the estimate. Their PCells are
-dense already, so the wiring factor of a small logic block probably overstates them.
+The 16 rows share one drawn shifter and one drawn cell. With 18 copies the shifter is the largest item
+of the column, and its layout leaves space free above the vdd-domain inverter, so a tighter shifter is
+the first place to save area.
 
 Unmet rows
 ----------
@@ -682,7 +750,10 @@ nothing, and the CPU budgets are the project's.
        mismatch runs stop
 
 Two budgets of "OTP column architecture" (section "Budgets"), which are not rows, are missed as well.
-The latch's random offset sigma is 2.9 to 4.1 mV against 3 mV (sense_amp configuration, extracted,
-clean-clone CI run), and the misread rows still hold. The cell path is 6.40 kOhm against 6 kOhm at ss,
-105 C and 1.08 V with slow passives (a crossing run by ``make crossings`` outside CI, schematic with the
-three drawn blocks extracted), where the trips and differentials still meet their rows.
+The latch's random offset sigma is 3.14 mV against 3 mV at tt with 100 samples on the extracted sense
+amplifier (``make offset-causes``, ``doc/records/offset_causes.txt``), and the misread rows still hold. The
+same run gives 4.90 mV on the schematic and 4.08 mV on the schematic with the extracted wiring added: the
+wiring capacitance on the latch's nodes and the drawn devices' junctions lower the offset, and the
+column's benches, which merge each device's fingers into one mismatch draw, see 3.53 mV. The cell path is 6.39 kOhm against 6 kOhm at ss,
+105 C and 1.08 V with slow passives (a crossing run by ``make crossings`` outside CI, seven drawn cells
+extracted), where the trips and differentials still meet their rows.

@@ -233,7 +233,9 @@ Drawing rules met by the new blocks
    A single stacked via left its landing on the metal between two cuts below the minimum area
    (M2.d, M3.d, 0.144 um2): each such landing gets a 0.29 by 0.5 um pad. The shifter's ``ntap1`` taps at
    0.4 um gave an nBuLay only 0.88 um tall (NBL.a), and they are 0.6 um now. A 0.29 by 0.29 um contact and
-   via pad on the cell's ``wlb`` was below Metal1's minimum area (M1.d), and it is 0.4 um tall now.
+   via pad on the cell's ``wlb`` was below Metal1's minimum area (M1.d), and it is 0.4 um tall now. In the
+   switch, a Via1 standing alone on a narrow stripe or gate contact left 0.084 um2 of Metal1 (M1.d, seven
+   markers), and each such via got a 0.29 by 0.35 um landing pad.
 
 LVS compares the length of a series-merged resistor
    signoff's help says that resistor bodies are not compared, but its LVS refused the reference with the

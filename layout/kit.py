@@ -2,6 +2,7 @@
 
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -10,7 +11,13 @@ import klayout.db as db
 sys.modules.setdefault("pya", db)
 _PYTHON = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [str(_PYTHON), str(_PYTHON / "pycell4klayout-api/source/python")]
+# The PCell library writes preprocessed modules under fixed names in the temporary folder and deletes them
+# again, so two drawings started at once (planted faults build in parallel) remove each other's files.
+# Each script imports it with a temporary folder of its own.
+_PCELL_TEMPORARY = tempfile.TemporaryDirectory(prefix="sg13g2-pcells-")
+tempfile.tempdir = _PCELL_TEMPORARY.name
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
+tempfile.tempdir = None
 
 # layer, datatype
 ACTIV = (1, 0)

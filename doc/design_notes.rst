@@ -229,6 +229,25 @@ A leg fault no longer passes LVS
    at tt under the fault, outside its 8 to 13 kOhm row. The layout-only fault stays in the reference's own
    configuration, where the drawn-leg rows catch it.
 
+Planted faults drew over each other
+   The first clean-clone CI run with the new faults failed the fault ``margin_leg_long``: its build stopped
+   in the kit's PCell library with "No such file or directory: '/tmp/rfcmim_code_pre.py'". signoff builds
+   the faults of a configuration in parallel, and the library writes its preprocessed modules under fixed
+   names in the temporary folder and deletes them after import, so the switch's drawing (for
+   ``enable_hold_removed``) removed the file that the reference's drawing was reading. ``layout/kit.py`` now
+   imports the library with a temporary folder of its own. Seven drawings started at once ran three times
+   in a row afterwards, and every drawn cell's geometry was unchanged, compared layer by layer.
+
+Normal trip moved with the drawn cell
+   With the cells extracted, trip_normal at tt went from 95.7 to 88.8 kOhm (the margin trip did not move,
+   10.59 kOhm), and by about the same fraction at every corner. A ``trip`` run at tt with only the cell put
+   back to its schematic gave 95.7 kOhm again. The drawn cells carry their drawn junction areas and no
+   pre-layout overlap, while the 14 dummy cells of ``rbl`` are still schematics, so ``bl`` now carries less
+   capacitance than ``rbl``; in the normal range, whose load settles slowest, ``V(bl) - V(rbl)`` at the
+   strobe moved by about 1.1 mV (``bl_diff_normal_090_mv`` 3.56 against 2.41 mV). Drawing the dummy bitline
+   with the cell's own devices should restore the match; until then the normal trip stays inside its row at
+   every corner (77.3 to 100.6 kOhm).
+
 Drawing rules met by the new blocks
    A single stacked via left its landing on the metal between two cuts below the minimum area
    (M2.d, M3.d, 0.144 um2): each such landing gets a 0.29 by 0.5 um pad. The shifter's ``ntap1`` taps at
@@ -317,6 +336,22 @@ A looser reltol stopped mismatch runs
    the nominal runs at ss_cold was met. Of 120 mismatch runs at ff_hot and ss_cold (1.0 and 1.08 V),
    though, 2 stopped with a timestep too small at the strobe (ss_cold, 1.08 V, sample 28 among them),
    where all 300 had run with 1e-4. ``reltol`` stays at 1e-4.
+
+Program ramp and a mismatch read stopped once more
+   The same CI run stopped the program bench at ss_cold at 6.19 us, where ``unsettled`` falls through half
+   of vdd and ``wle`` and ``ready`` switch on, the place where earlier versions of the column stopped too.
+   A maximum step of 5 or 20 ns, a tighter ``reltol`` or the read benches' absolute tolerances each
+   mended it; the bench now takes the read benches' tolerances (0.1 nA, 10 uV, 0.1 fC) and runs at the
+   five corners and the four crossings. One ``read_cells`` sample of 300 (ff_hot, 1.0 V, sample 28) stopped
+   at 28.9 ns as ``dout`` switched after a normal, resolving read. With a maximum step of 0.1 ns instead of
+   0.2 ns it ran, and the next clean-clone CI run signed off every configuration with no run stopped, but
+   took 197.7 CPU minutes against the cap of 190: ``read_cells`` took 21.6 s a run (110 minutes) and the
+   column bench 661 s a corner, and the planted fault ``dummy_access_on`` reran the trip bench at 86 s a
+   corner. On a quiet machine, four samples in parallel, a run took 16.8 s at 0.1 ns, 14.7 s at 0.15 ns
+   and 13.8 s at 0.2 ns, and the stopped sample runs at 0.15 ns. ``read_cells`` now takes 0.15 ns, and
+   the fault is judged on model_margin_trip, whose bench takes 40 s a corner: the transistors' margin trip
+   goes to 17.0 kOhm under it while the model, which takes its reference current from the reference
+   alone, stays at 10.6 kOhm (38 % at tt).
 
 Other attempts at the CI's CPU time
    The first clean-clone CI run with the model, the sequencer's benches and the flow took 9466 s user and

@@ -42,65 +42,76 @@ parameters come from block simulations at the corner being judged. The datasheet
 
 ## Results
 
-Every figure below comes from the whole CI run on a clean clone (`make test`, which runs every row at every
-corner it names, with the mismatch samples; its CPU time is in `doc/records/ci_time.txt`). In the column's
-benches the sense amplifier, precharge and reference are their extracted layouts (Magic, capacitance only)
-and every other block is its schematic; signoff labels such rows "on the schematic", because not every
-cell is drawn. The drawn blocks' own rows are extracted throughout.
+The figures below come from the whole CI run on a clean clone of commit 9091cb1 (`make test`, which runs
+every row at every corner it names, with the mismatch samples), in which all eight configurations ended
+`SIGNOFF PASS`. In the column's benches the seven drawn cells are their extracted layouts (Magic,
+capacitance only, fingers merged by `make merged`) and the five small logic cells are schematics; signoff
+labels such rows "on the schematic", because not every cell is drawn. The drawn cells' own rows are
+extracted throughout. The commits after 9091cb1 change the maximum step of `read_cells` (0.1 to 0.15 ns)
+and the row on which the planted fault `dummy_access_on` is judged, both for CPU time; their CI run is
+in `doc/records/ci_time.txt`.
 
-In that run every configuration, the column's and those of the three drawn blocks, ends `SIGNOFF PASS`.
-`signoff/pending` holds only three CPU budgets of the project, which signoff does not judge.
+| Row or budget | Limit | tt | Worst of the five corners |
+|---|---|---|---|
+| read_tt / read_corners: bits correct, two patterns, both ranges | 96 | 96 | 96 at every corner |
+| misread_normal, misread_margin (30 samples, five corners, 1.08 V) | 0 | 0 | 0 in all 300 runs; no run failed |
+| misread_low_supply, stretch (30 samples, five corners, 1.0 V) | 0 | 0 | 0 in all 150 runs |
+| bl_diff_mean at ss_cold (mV); goal mean minus 5 sigma | above 0 | | mean 32.20, sigma 0.24, goal 30.98 |
+| access_time (ns) | at most 20 | 10.02 | 13.24 (ss_cold) |
+| trip_margin (kOhm) | 8 to 13 | 10.59 | 9.35 (sf_cold), 11.86 (fs_hot) |
+| trip_normal (kOhm) | 60 to 150 | 88.8 | 77.3 (sf_cold), 100.6 (fs_hot) |
+| pulse_cell_current (uA), VDD 0 / 0.33 / 0.7 V | below 1 | 0.042 / 0.042 / 0.112 | 0.112 at 0.7 V (tt) |
+| program_drop (mV) at 4 mA | below 150 | 68.4 | 88.0 (fs_hot); about 93 with P4's wiring, estimated by hand |
+| program_switch_current (uA) | at most 500 | 0.137 | 0.179 (ff_hot); about 0.1 of each is the bench's node shunts |
+| read_current (uA), one read every 100 ns | at most 80 | 27.5 | tt only |
+| trip_margin_narrow, stretch (kOhm) | 9 to 11 | 10.59 | missed: 11.51 (ss_cold), 11.86 (fs_hot) |
+| read_window_after_latch (ns), project's own | at least 1 | 2.97 | 2.32 (ff_hot) |
+| word_line_release (ns), project's own | at most 100 | 39.3 | 70.2 (ss_cold) |
+| cell_current_monotonic, project's own | 1 | 1 | 1 at every corner |
+| model_margin_trip: model's margin trip against the transistors' (%) | at most 10 | 0.56 | 1.46 (sf_cold) |
+| model_margin_window, project's own: the model's margin trip (kOhm) | 8 to 13 | 10.58 | 9.46 (sf_cold), 11.77 (fs_hot) |
+| sequencer_bench: failed checks of `sequencer_tb` (12,431 checks) | 0 | 0 | runs once |
+| sequencer_reset: unknown output bits after reset (104 checked) | 0 | 0 | runs once |
+| sequencer_route: violations after detailed routing | 0 | 0 | runs once |
+| sequencer_setup / sequencer_hold (ns), slow and fast Liberty, 5 % derate | at least 0 | 13.57 / 0.103 | runs once |
 
-| Row or budget | Limit | Figure at tt | Worst of the five corners | Netlist |
-|---|---|---|---|---|
-| read_tt / read_corners: bits correct, two patterns, both ranges | 96 | 96 | 96 at every corner | three blocks extracted |
-| misread_normal, misread_margin (30 samples, five corners, 1.08 V) | 0 | 0 | 0 in all 300 runs; no run failed | three blocks extracted |
-| misread_low_supply, stretch (30 samples, five corners, 1.0 V) | 0 | 0 | 0 | three blocks extracted |
-| bl_diff_mean at ss_cold (mV); goal mean minus 5 sigma | above 0 | 45.9 (nominal) | mean 32.05, sigma 0.28, goal 30.63 | three blocks extracted |
-| access_time (ns) | at most 20 | 10.06 | 13.29 (ss_cold) | three blocks extracted |
-| trip_margin (kOhm) | 8 to 13 | 10.08 | 8.86 (sf_cold), 11.17 (fs_hot) | three blocks extracted |
-| trip_normal (kOhm) | 60 to 150 | 95.7 | 82.7 (sf_cold), 107.3 (fs_hot) | three blocks extracted |
-| pulse_cell_current (uA), VDD 0 / 0.33 / 0.7 V | below 1 | 0.030 / 0.029 / 0.077 | 0.088 at 0.7 V (ss_cold) | three blocks extracted |
-| program_drop (mV) at 4 mA | below 150 | 68.4 | 88.0 (fs_hot) | three blocks extracted |
-| program_switch_current (uA) | at most 500 | 0.137 | 0.183 (ff_hot); about 0.1 of each is the bench's node shunts | three blocks extracted |
-| read_current (uA), one read every 100 ns | at most 80 | 28.1 | tt only | three blocks extracted |
-| trip_margin_narrow, stretch (kOhm) | 9 to 11 | 10.08 | missed: 8.86 (sf_cold), 11.17 (fs_hot) | three blocks extracted |
-| read_window_after_latch (ns), project's own | at least 1 | 2.88 | 2.23 (ff_hot) | three blocks extracted |
-| word_line_release (ns), project's own | at most 100 | 53.1 | 95.6 (ss_cold) | three blocks extracted |
-| cell_current_monotonic, project's own | 1 | 1 | 1 at every corner | three blocks extracted |
-| model_margin_trip: model's margin trip against the transistors' (%) | at most 10 | 0.92 | 0.92 (tt) | model, parameters from block runs with the reference and sense amplifier extracted, against three blocks extracted |
-| sequencer_bench: failed checks of `sequencer_tb` (12,431 checks) | 0 | 0 | runs once | RTL around the model, Icarus |
-| sequencer_reset: unknown output bits after reset (104 checked) | 0 | 0 | runs once | RTL, Icarus |
-| sequencer_route: violations after detailed routing | 0 | 0 | runs once | stock OpenROAD flow, 417 cells |
-| sequencer_setup (ns), slow and fast Liberty, 5 % derate | at least 0 | 13.57 (slow) | 13.57 | stock OpenROAD flow |
-| sequencer_hold (ns), slow and fast Liberty, 5 % derate | at least 0 | 0.103 (fast) | 0.103 | stock OpenROAD flow |
+The drawn cells' own configurations run at tt, ss_cold and ff_hot, and some at a corner of their own
+(precharge ss_hot, VPP switch fs_hot, word-line shifter sf_cold), on their extracted netlists:
 
-The drawn blocks' own configurations run at tt, ss_cold and ff_hot (the precharge also at ss and 105 C, a
-crossing where it once failed), on their extracted netlists:
-
-| Block | Area (um2) | Wiring (fF) | Row | Limit | Worst figure |
+| Cell | Area (um2) | Wiring (fF) | Row | Limit | Figures |
 |---|---|---|---|---|---|
-| sense_amp | 317.7 | 42.4 | sense_offset_3sigma, 30 samples (mV) | at most 20 | 12.3 (ff_hot; sigma 2.9 to 4.1) |
+| sense_amp | 317.7 | 42.4 | sense_offset_3sigma, 30 samples (mV) | at most 20 | 12.3 (ff_hot) |
 | | | | sense_offset_mean, 30 samples (mV) | -5 to 5 | -0.17 (ss_cold) |
-| precharge | 117.7 | 10.5 | release_residue (mV) | at most 5 | 4.54 (ss_hot) |
-| | | | release_imbalance (mV) | at most 1 | 0.030 (ss_hot) |
-| | | | program_hold (mV) | at most 50 | 23.6 (ss_hot) |
-| reference | 992.8 | 60.4 | normal_leg_match, margin_leg_match (%) | -3 to 3 | below 0.001 |
-| | | | margin_leg, project's own (kOhm) | 8 to 13 | 9.10 (ff_hot) to 10.84 (ss_cold) |
-| | | | normal_leg, project's own (kOhm) | 60 to 150 | 85.4 (ff_hot) to 101.7 (ss_cold) |
+| precharge | 117.7 | 10.6 | release_residue (mV) | at most 5 | 4.54 (ss_hot) |
+| | | | release_imbalance / program_hold (mV) | 1 / 50 | 0.030 / 23.6 (ss_hot) |
+| reference | 992.8 | 60.7 | normal_leg_match, margin_leg_match (%) | -3 to 3 | below 0.001 |
+| | | | margin_leg / normal_leg, own (kOhm) | 8 to 13 / 60 to 150 | 9.64 to 11.48 / 85.4 to 101.7 |
+| | | | normal_leg_drawn / margin_leg_drawn at tt, own (kOhm) | 91.5 to 95.3 / 10.33 to 10.76 | 93.39 / 10.55 |
+| vpp_clamp | 3110 | 120.7 | trigger_time_constant (us) | 0.8 to 1.3 | 1.027 / 1.224 / 0.852 (tt / ss_cold / ff_hot) |
+| vpp_switch | 1807 | 178.1 | p4_resistance at 4 mA (Ohm) | at most 30 | 17.1 (tt) to 21.99 (fs_hot) |
+| wl_shifter | 174.1 | 13.3 | deselect_time in read mode (ns) | at most 95 | 68.6 (ss_cold) |
+| bitcell | 14.2 | 2.2 | cell_path at 30 kOhm, wlb boosted (kOhm) | at most 5 | 1.43 to 1.55 |
 
-Wiring capacitance of the nets that matter, from `signoff extract`: in the sense amplifier `bl` 6.38 and
-`rbl` 6.33 fF, `x_bl` 5.53 and `x_rbl` 5.48 fF, `out_p` 4.51 and `out_n` 4.36 fF, `tail` 7.29 fF; in the
-precharge `bl` and `rbl` 1.42 fF each; in the reference `bl` 5.35 and `rbl` 5.79 fF. The crossings of the
-specified ranges are in `doc/records/crossings.txt`. The pictures are made by `make plots`:
+Wiring capacitance of the nets that matter, from `signoff extract`: `trig_b` 17.5 fF and the clamp gate
+29.6 fF in the clamp (45 fF more sit on the trigger resistor's body); `vpp` 112.5, `vpp_col` 99.8 and `pg`
+51.2 fF in the switch; `x` 5.68, `y` 1.16 and `out` 4.19 fF in the shifter; `bl` 0.94 fF in the cell; in the
+sense amplifier `bl` 6.38, `rbl` 6.33, `x_bl` 5.53 and `x_rbl` 5.48 fF. The column's area is 15,057 um2, of
+which 9,706 um2 is drawn and 5,350 um2 is the estimate of the five undrawn cells (`make area`, datasheet
+section "Area"). The crossings of the specified ranges, the trip spread under mismatch and the offset's
+causes are recorded outside CI in `doc/records/crossings.txt`, `trip_spread.txt` and `offset_causes.txt`.
+The pictures are made by `make plots`:
 
-| Sense amplifier | Precharge | Reference |
+| Sense amplifier | Precharge | Reference | VPP clamp |
+|---|---|---|---|
+| ![sense amplifier](doc/images/sense_amp_layout.png) | ![precharge](doc/images/precharge_layout.png) | ![reference](doc/images/reference_layout.png) | ![VPP clamp](doc/images/vpp_clamp_layout.png) |
+
+| VPP switch | Word-line shifter | Cell |
 |---|---|---|
-| ![sense amplifier](doc/images/sense_amp_layout.png) | ![precharge](doc/images/precharge_layout.png) | ![reference](doc/images/reference_layout.png) |
+| ![VPP switch](doc/images/vpp_switch_layout.png) | ![word-line shifter](doc/images/wl_shifter_layout.png) | ![cell](doc/images/bitcell_layout.png) |
 
-The rows that are not met are listed in `signoff/pending`, which `make test` prints. Only three budgets of
-the project stand there: the CPU time of the whole CI run (163.1 CPU minutes in the last run against 150),
-of the column bench and of a `read_cells` run, each with its attempts recorded in `doc/design_notes.rst`.
+The rows that are not met are listed in `signoff/pending`, which `make test` prints: three CPU budgets of
+the project (the whole CI run against 150 CPU minutes, the column bench and a `read_cells` run), each with
+its attempts recorded in `doc/design_notes.rst`, and one tool item on what LVS compares of a resistor.
 
 ## Model and sequencer
 
@@ -111,16 +122,16 @@ path and load of each range come from the cell path with its word-line shifter, 
 the reference alone, and the offset from a sweep of the sense amplifier's input, all simulated at the
 corner being judged by the model bench (`benches/model/`). The model finds its trips by bisection on the
 fuse resistance, and the bench compares the margin trip with a bisection on the whole column. The figures
-below come from the model bench in the clean-clone CI run (the model, and the transistors with the sense
-amplifier, precharge and reference extracted):
+below come from the model bench in the clean-clone CI run of commit 9091cb1 (the model, and the
+transistors with the seven drawn cells extracted):
 
 | Corner | Model margin trip (kOhm) | Transistors' margin trip (kOhm) | Error (%) | Model normal trip (kOhm) |
 |---|---|---|---|---|
-| tt | 9.983 | 10.075 | 0.92 | 94.54 |
-| ss_cold | 10.883 | 10.863 | 0.19 | 103.48 |
-| ff_hot | 9.112 | 9.114 | 0.015 | 86.08 |
-| sf_cold | 8.926 | 8.860 | 0.75 | 84.58 |
-| fs_hot | 11.096 | 11.167 | 0.63 | 105.28 |
+| tt | 10.581 | 10.522 | 0.56 | 94.54 |
+| ss_cold | 11.591 | 11.486 | 0.92 | 104.20 |
+| ff_hot | 9.654 | 9.640 | 0.15 | 86.08 |
+| sf_cold | 9.456 | 9.320 | 1.46 | 84.58 |
+| fs_hot | 11.774 | 11.826 | 0.44 | 105.28 |
 
 The boot sequencer (`rtl/otp_sequencer.sv`) is checked by `tb/sequencer_tb.sv` around the model, with the
 model's parameters at tt (`model/typical.params`, written by `make model-params`). Its cases are the column
@@ -130,13 +141,15 @@ late, `ready` dropping during the wait and during the reads, reset during a read
 takes the sequencer through the kit's stock OpenROAD flow on sg13g2_stdcell at 50 MHz, with the slow and
 fast Liberty corners and a 5 % derate, and reads its figures from the flow's reports.
 
-Two planted faults go with these parts. `tests/faults/margin_segment_long.patch` draws the reference's
-margin segments 25.1 um long instead of 19.1 um: at tt the model's margin trip moves from 9.98 to
-13.13 kOhm (+31 %) and the transistors' from 10.08 to 12.98 kOhm (`doc/records/fault_margin_segment.txt`). The
-fault is judged in the reference's own configuration, whose margin_leg row (the leg within the trip's 8 to
-13 kOhm) it fails at tt and ss_cold; the column's trip_margin row, run once with the fault outside CI,
-failed at ss_cold and fs_hot as well. `tests/faults/weak_bits_and.patch`
-takes `weak_bits` as data AND the margin read, and `sequencer_tb` counts 418 failed checks.
+Six planted faults are run by CI. `enable_hold_removed` leaves the weak pull-up of the access-gate enable
+always on, in the switch's schematic and layout alike, and fails pulse_cell_current (2.97 uA at tt with
+vdd held at 0.7 V, run on a copy). `margin_leg_long` sizes the margin leg 30 % long in schematic and layout
+and moves the model's own margin trip to 13.76 kOhm at tt, outside model_margin_window. `dummy_access_on`
+puts a dummy cell's access gate on vdd and takes the transistors' margin trip to 17.05 kOhm against the
+model's 10.58 kOhm, failing model_margin_trip. `margin_segment_long` draws the margin segments 30 % long in
+the layout only and fails the reference's margin_leg and margin_leg_drawn rows, `input_pair_drain_crossed`
+fails the sense amplifier's LVS, and `weak_bits_and` takes `weak_bits` as data AND the margin read, which
+`sequencer_tb` counts as 418 failed checks.
 
 ## Running it
 

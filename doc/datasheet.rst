@@ -180,10 +180,10 @@ with the targets of "OTP column architecture" (sections "Read path", "Logic and 
    100   the next read, one every 100 ns
 
 The sequencer holds ``rd`` high for 40 ns, samples ``dout`` 40 ns after ``rd`` rises, and holds the row
-until after ``rd`` falls. In the clean-clone CI run (schematic with the three drawn blocks extracted,
-``read_cells`` bench) ``rd`` to ``sae`` took 6.9 to 11.2 ns and ``rd`` to ``dout`` 8.2 to 13.3 ns over
-the five corners. The read window closed 2.2 to 4.1 ns after ``dout`` had switched, and a deselected
-``wlp`` fell within 95.6 ns (ss_cold).
+until after ``rd`` falls. In the clean-clone CI run of commit 9091cb1 (seven drawn cells extracted,
+``read_cells`` bench) ``rd`` to ``dout`` took 8.2 to 13.2 ns over the five corners. The read window
+closed 2.3 to 4.2 ns after ``dout`` had switched, and a deselected ``wlp`` fell within 70.2 ns (ss_cold),
+30 ns inside the 100 ns read period.
 
 .. figure:: images/read_ss_cold.png
    :width: 100%
@@ -191,7 +191,7 @@ the five corners. The read window closed 2.2 to 4.1 ns after ``dout`` had switch
    Four reads of the ``read_cells`` bench at ss_cold (30 kOhm and blank in the normal range, then 5 kOhm
    and 30 kOhm in the margin range). The bench reads every 50 ns with ``rd`` high for 25 ns and each row
    set 15 ns ahead, faster than the sequencer. Drawn by ``doc/plots.py`` from a rerun of the clean-clone
-   CI run's own deck, schematic with the three drawn blocks extracted.
+   CI run's own deck, from the previous landing, with three blocks drawn.
 
 Results
 -------
@@ -233,11 +233,13 @@ The corners of every row below are these:
      - 105 C
      - wcs, bcs
 
-Every figure of the next table comes from the clean-clone CI run and was simulated on the schematic with
-the sense amplifier, precharge and reference extracted. Mismatch rows give the worst of 30 fixed-seed
-samples a corner. Rows marked "own" are the project's, and stretch rows gate nothing.
+Every figure of the next table comes from the clean-clone CI run of commit 9091cb1, simulated with the seven
+drawn cells extracted and the five small logic cells as schematics. Mismatch rows give the worst of 30
+fixed-seed samples a corner. Rows marked "own" are the project's, and stretch rows gate nothing. The
+commits after it change the maximum step of ``read_cells`` (0.1 to 0.15 ns) and the row that judges one
+planted fault.
 
-.. list-table:: Column rows, clean-clone CI run, schematic with the three drawn blocks extracted
+.. list-table:: Column rows, clean-clone CI run, seven drawn cells extracted
    :header-rows: 1
    :widths: 34 12 9 9 9 9 9
 
@@ -279,59 +281,59 @@ samples a corner. Rows marked "own" are the project's, and stretch rows gate not
    * - bl_diff_mean, normal range, 1.08 V, 30 samples (mV)
      - above 0
      -
-     - 32.05
+     - 32.20
      -
      -
      -
    * - bl_diff_sigma, stretch (mV)
      - none
      -
-     - 0.28
+     - 0.24
      -
      -
      -
    * - goal bl_diff_5sigma_mv, mean minus 5 sigma (mV)
      - above 0
      -
-     - 30.63
+     - 30.98
      -
      -
      -
    * - access_time, ``rd`` to ``dout`` (ns)
      - at most 20
-     - 10.06
-     - 13.29
-     - 8.23
-     - 11.17
-     - 10.22
+     - 10.02
+     - 13.24
+     - 8.20
+     - 11.14
+     - 10.15
    * - trip_margin (kOhm)
      - 8 to 13
-     - 10.08
-     - 10.86
-     - 9.11
-     - 8.86
-     - 11.17
+     - 10.59
+     - 11.51
+     - 9.58
+     - 9.35
+     - 11.86
    * - trip_margin_narrow, stretch (kOhm)
      - 9 to 11
-     - 10.08
-     - 10.86
-     - 9.11
-     - 8.86 missed
-     - 11.17 missed
+     - 10.59
+     - 11.51 missed
+     - 9.58
+     - 9.35
+     - 11.86 missed
    * - trip_normal (kOhm)
      - 60 to 150
-     - 95.7
-     - 103.2
-     - 86.6
+     - 88.8
+     - 98.1
      - 82.7
-     - 107.3
+     - 77.3
+     - 100.6
    * - pulse_cell_current, largest of vdd held at 0, 0.33 and 0.7 V (uA)
      - below 1
-     - 0.077
-     - 0.088
-     - 0.050
-     - 0.086
-     - 0.062
+     - 0.112
+     - 0.089
+     - 0.084
+     - 0.105
+     - 0.099
    * - program_drop at 4 mA (mV)
      - below 150
      - 68.4
@@ -343,30 +345,30 @@ samples a corner. Rows marked "own" are the project's, and stretch rows gate not
      - at most 500
      - 0.137
      - 0.159
-     - 0.183
+     - 0.179
      - 0.138
      - 0.150
    * - read_current, one normal-range read every 100 ns (uA)
      - at most 80
-     - 28.1
+     - 27.5
      - not run
      - not run
      - not run
      - not run
    * - read_window_after_latch, own (ns)
      - at least 1
-     - 2.88
-     - 4.05
-     - 2.23
-     - 3.25
-     - 2.31
+     - 2.97
+     - 4.15
+     - 2.32
+     - 3.35
+     - 2.47
    * - word_line_release, own (ns)
      - at most 100
-     - 53.1
-     - 95.6
-     - 44.4
-     - 64.3
-     - 80.6
+     - 39.3
+     - 70.2
+     - 32.3
+     - 47.2
+     - 58.7
    * - cell_current_monotonic, own (1 = falls at every step from 1 to 40 kOhm)
      - 1
      - 1
@@ -374,6 +376,19 @@ samples a corner. Rows marked "own" are the project's, and stretch rows gate not
      - 1
      - 1
      - 1
+   * - model_margin_window, own: the model's margin trip (kOhm)
+     - 8 to 13
+     - 10.58
+     - 11.59
+     - 9.65
+     - 9.46
+     - 11.77
+
+Drawing the cells moved two figures by more than 5 % against the run with three blocks drawn:
+word_line_release at ss_cold went from 95.6 to 70.2 ns, because the schematic's pre-layout estimate of
+the shifter's hv devices was pessimistic, and trip_normal at tt from 95.7 to 88.8 kOhm, because the drawn
+cells put less capacitance on ``bl`` than the schematic dummy cells put on ``rbl`` ("Design notes",
+section "Drawn blocks"). The margin trip moved by the 6 % of the longer margin leg.
 
 Program path
 ~~~~~~~~~~~~
@@ -440,16 +455,66 @@ samples at sf_cold and fs_hot, the corners where the margin trip sits nearest ea
 Both margin-trip bands lie inside 8 to 13 kOhm, 0.18 kOhm clear of the lower end at sf_cold and 0.05 kOhm
 clear of the upper end at fs_hot; 30 samples give each sigma a standard error of about 13 %.
 
+The four cells drawn with the VPP path and the array have rows of their own, each run on its extracted
+netlist in its own configuration (clean-clone CI run of commit 9091cb1):
+
+.. list-table:: Rows of the VPP path and cell, extracted
+   :header-rows: 1
+   :widths: 14 30 12 11 11 11 11
+
+   * - Cell
+     - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - own corner
+   * - vpp_clamp
+     - trigger_time_constant (us)
+     - 0.8 to 1.3
+     - 1.027
+     - 1.224
+     - 0.852
+     -
+   * - vpp_switch
+     - p4_resistance at 4 mA (Ohm)
+     - at most 30
+     - 17.11
+     - 19.44
+     - 16.84
+     - 21.99 (fs_hot)
+   * - wl_shifter
+     - deselect_time, read mode (ns)
+     - at most 95
+     - 38.4
+     - 68.6
+     - 31.9
+     - 46.3 (sf_cold)
+   * - bitcell
+     - cell_path at 30 kOhm, ``wlb`` boosted (kOhm)
+     - at most 5
+     - 1.43
+     - 1.45
+     - 1.55
+     -
+   * - reference
+     - normal_leg_drawn / margin_leg_drawn, at tt (kOhm)
+     - 91.5 to 95.3 / 10.33 to 10.76
+     - 93.39 / 10.55
+     -
+     -
+     -
+
 Real-number model and sequencer
 -------------------------------
 
 The model (``model/otp_column_model.sv``) takes the drive, path and load of each range from the cell path
 with its word-line shifter, the reference current from the reference alone and the latch offset from an
 input sweep of the sense amplifier, all simulated by the model bench at the corner being judged, with the
-reference and the sense amplifier extracted. It finds its trips by bisection on the fuse resistance. The
+seven drawn cells extracted. It finds its trips by bisection on the fuse resistance. The
 transistors' margin trip comes from a bisection on the whole column in the same bench.
 
-.. list-table:: Model bench, clean-clone CI run
+.. list-table:: Model bench, clean-clone CI run of commit 9091cb1, seven drawn cells extracted
    :header-rows: 1
    :widths: 16 16 16 16 16 20
 
@@ -460,35 +525,38 @@ transistors' margin trip comes from a bisection on the whole column in the same 
      - Model normal trip (kOhm)
      - Transistors' normal trip, trip bench (kOhm)
    * - tt
-     - 9.983
-     - 10.075
-     - 0.92
+     - 10.581
+     - 10.522
+     - 0.56
      - 94.54
-     - 95.7
+     - 88.8
    * - ss_cold
-     - 10.883
-     - 10.863
-     - 0.19
-     - 103.48
-     - 103.2
+     - 11.591
+     - 11.486
+     - 0.92
+     - 104.20
+     - 98.1
    * - ff_hot
-     - 9.112
-     - 9.114
-     - 0.015
+     - 9.654
+     - 9.640
+     - 0.15
      - 86.08
-     - 86.6
-   * - sf_cold
-     - 8.926
-     - 8.860
-     - 0.75
-     - 84.58
      - 82.7
+   * - sf_cold
+     - 9.456
+     - 9.320
+     - 1.46
+     - 84.58
+     - 77.3
    * - fs_hot
-     - 11.096
-     - 11.167
-     - 0.63
+     - 11.774
+     - 11.826
+     - 0.44
      - 105.28
-     - 107.3
+     - 100.6
+
+The model's normal trip follows the DC levels and stays near the leg, while the transistors' moved about
+7 % lower once the cells were drawn (section "Results"); the normal trip is not a row of the model.
 
 The sequencer is judged once, by its own benches and flow:
 
@@ -530,7 +598,7 @@ The drawn blocks also have configurations of their own, each with DRC (no violat
 rows on the extracted block alone. The precharge adds ss_hot (ss, 1.08 V, 105 C, resistors and capacitors
 wcs), a crossing where it once failed.
 
-.. list-table:: Drawn blocks' own rows, clean-clone CI run, extracted
+.. list-table:: Drawn blocks' own rows, clean-clone CI run of commit 9091cb1, extracted
    :header-rows: 1
    :widths: 14 32 12 10 10 10 12
 
@@ -593,9 +661,9 @@ wcs), a crossing where it once failed.
    * - reference
      - margin_leg, project's own (kOhm)
      - 8 to 13
-     - 9.95
-     - 10.84
-     - 9.10
+     - 10.55
+     - 11.48
+     - 9.64
      -
    * - reference
      - normal_leg, project's own (kOhm)
@@ -609,22 +677,22 @@ wcs), a crossing where it once failed.
    :width: 100%
 
    Trip points against corner with the row limits and the stretch band, drawn by ``doc/plots.py`` from
-   the values of the clean-clone CI run (schematic with the three drawn blocks extracted).
+   the values of the clean-clone CI run (from the previous landing, with three blocks drawn).
 
 .. figure:: images/pulse.png
    :width: 100%
 
    The 100 ns pulse of 3.3 V through 1.5 kOhm on VPP with the chip unpowered, at the case with the
    largest cell current (ss_cold, vdd held at 0.7 V). The clamp holds the pad near 0.9 V. Drawn by
-   ``doc/plots.py`` from a rerun of the clean-clone CI run's own deck, schematic with the three drawn
-   blocks extracted.
+   ``doc/plots.py`` from a rerun of the clean-clone CI run's own deck, from the previous landing, with three
+   blocks drawn.
 
 .. figure:: images/program_ramp.png
    :width: 100%
 
    Program mode at fs_hot, the corner of the largest drop: the 20 us ramp, the drop from the pad to
    ``vpp_col`` and the 4 mA bench load. Drawn by ``doc/plots.py`` from a rerun of the clean-clone CI
-   run's own deck, schematic with the three drawn blocks extracted.
+   run's own deck, from the previous landing, with three blocks drawn.
 
 Area
 ----
@@ -732,8 +800,8 @@ nothing, and the CPU budgets are the project's.
      - Best figure, and why
    * - trip_margin_narrow, stretch
      - 9 to 11 kOhm
-     - 8.86 kOhm at sf_cold and 11.17 kOhm at fs_hot, schematic with the three drawn blocks extracted,
-       clean-clone CI run. The rppd sheet spread and its temperature coefficient span a ratio of 1.26,
+     - 11.51 kOhm at ss_cold and 11.86 kOhm at fs_hot, seven drawn cells extracted, clean-clone CI run of
+       commit 9091cb1. The rppd sheet spread and its temperature coefficient span a ratio of 1.26,
        wider than the 1.22 that the window allows, so no untrimmed leg meets both ends.
    * - ci_cpu, budget
      - 150 CPU minutes for the whole CI run

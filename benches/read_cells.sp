@@ -78,15 +78,14 @@ xfuse15 wlp15 fa15 antifuse r=1e12 leak=1u
 .ic v(xcolumn.xsense.hold)=0 v(xcolumn.xsense.hold_b)={vdd}
 
 .control
-* Currents below 0.1 nA and charges below 0.05 fC do not hold the step back. The maximum step is 0.15 ns:
+* Currents below 0.1 nA and charges below 0.05 fC do not hold the step back. The maximum step is 0.1 ns:
 * with 1 ns some samples stopped with a timestep too small at the boost and at the end of the window, and
 * with 0.2 ns, once the VPP path and cells were drawn, 1 of 300 stopped as dout switched (ff_hot, 1.0 V,
-* sample 28), which 0.15 ns runs at 7 % more CPU time and 0.1 ns at 22 % more. The charge tolerance stays
-* too: at 0.1 fC 3 of 150 samples at ff_hot stopped at the strobe.
+* sample 28). The charge tolerance stays too: at 0.1 fC 3 of 150 samples at ff_hot stopped at the strobe.
 option abstol=1e-10 vntol=1e-5 chgtol=5e-14
 save v(vdd) v(rd) v(dout) v(xcolumn.sae) v(xcolumn.bl) v(xcolumn.rbl) v(xcolumn.wlb)
 save v(wlp0) v(wlp1) v(xcolumn.wl0) v(xcolumn.wl1) v(xcolumn.wl2) v(xcolumn.wl3) v(xcolumn.normal_select) v(xcolumn.margin_select)
-tran 0.2n 200n 0 0.15n uic
+tran 0.2n 200n 0 0.1n uic
 
 meas tran supply_level find v(vdd) at=10n
 let half = 0.5 * supply_level

@@ -235,9 +235,8 @@ The corners of every row below are these:
 
 Every figure of the next table comes from the clean-clone CI run of commit 9091cb1, simulated with the seven
 drawn cells extracted and the five small logic cells as schematics. Mismatch rows give the worst of 30
-fixed-seed samples a corner. Rows marked "own" are the project's, and stretch rows gate nothing. The
-commits after it change the maximum step of ``read_cells`` (0.1 to 0.15 ns) and the row that judges one
-planted fault.
+fixed-seed samples a corner. Rows marked "own" are the project's, and stretch rows gate nothing. Later
+commits change documents only.
 
 .. list-table:: Column rows, clean-clone CI run, seven drawn cells extracted
    :header-rows: 1

@@ -348,10 +348,14 @@ Program ramp and a mismatch read stopped once more
    took 197.7 CPU minutes against the cap of 190: ``read_cells`` took 21.6 s a run (110 minutes) and the
    column bench 661 s a corner, and the planted fault ``dummy_access_on`` reran the trip bench at 86 s a
    corner. On a quiet machine, four samples in parallel, a run took 16.8 s at 0.1 ns, 14.7 s at 0.15 ns
-   and 13.8 s at 0.2 ns, and the stopped sample runs at 0.15 ns. ``read_cells`` now takes 0.15 ns, and
-   the fault is judged on model_margin_trip, whose bench takes 40 s a corner: the transistors' margin trip
-   goes to 17.0 kOhm under it while the model, which takes its reference current from the reference
-   alone, stays at 10.6 kOhm (38 % at tt).
+   and 13.8 s at 0.2 ns, and the stopped sample runs at 0.15 ns. We tried both savings in one clean-clone CI run: ``read_cells`` at
+   0.15 ns, and the fault judged on model_margin_trip, whose bench takes 40 s a corner (the transistors'
+   margin trip went to 17.0 kOhm under the fault at tt, the model's stayed at 10.6 kOhm). That run failed:
+   a binding mismatch run (ff_hot, 1.08 V, sample 1) stopped at 178.7 ns with a timestep too small, and
+   under the fault the model bench ended with an error at fs_hot, the transistors' margin trip beyond its
+   20 kOhm bracket, which signoff does not count as a catch. Both changes were taken back, so
+   ``read_cells`` keeps 0.1 ns and the fault stays on trip_normal; the CPU time stays over the cap and is
+   listed as unmet.
 
 Other attempts at the CI's CPU time
    The first clean-clone CI run with the model, the sequencer's benches and the flow took 9466 s user and

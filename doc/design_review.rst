@@ -178,10 +178,10 @@ cases of its own and a 30-sample trip spread. Its findings and where they now st
      - ``margin_leg_long`` sizes the margin leg 30 % long in schematic and layout and is judged on the new
        row model_margin_window (the model's own margin trip within 8 to 13 kOhm, five corners).
        ``dummy_access_on`` puts a dummy cell's access gate on vdd in ``dummy_bitline``, a schematic cell,
-       and is judged on model_margin_trip. ``enable_hold_removed`` now makes its slip in the switch's schematic
+       and is judged on trip_normal. ``enable_hold_removed`` now makes its slip in the switch's schematic
        and drawn layout alike.
-     - Runs of each patch on a copy at tt: the model's margin trip reads 13.76 kOhm; the transistors'
-       margin trip reads 17.05 kOhm against the model's 10.58 kOhm (38 %); the pulse row reads 2.97 uA at a
+     - Runs of each patch on a copy at tt: the model's margin trip reads 13.76 kOhm; the trips read
+       155.8 and 13.79 kOhm (the top of each bisection) at tt, ss_cold and fs_hot; the pulse row reads 2.97 uA at a
        held vdd of 0.7 V. All three are ``[[fault]]`` entries of ``signoff/otp_column.toml``
        and run in CI.
    * - D4

@@ -47,9 +47,8 @@ every row at every corner it names, with the mismatch samples), in which all eig
 `SIGNOFF PASS`. In the column's benches the seven drawn cells are their extracted layouts (Magic,
 capacitance only, fingers merged by `make merged`) and the five small logic cells are schematics; signoff
 labels such rows "on the schematic", because not every cell is drawn. The drawn cells' own rows are
-extracted throughout. The commits after 9091cb1 change the maximum step of `read_cells` (0.1 to 0.15 ns)
-and the row on which the planted fault `dummy_access_on` is judged, both for CPU time; their CI run is
-in `doc/records/ci_time.txt`.
+extracted throughout. The benches and configurations are those of 9091cb1; later commits change documents, records and the
+pending list. That run took 197.7 CPU minutes, over the project's cap of 190 (`doc/records/ci_time.txt`).
 
 | Row or budget | Limit | tt | Worst of the five corners |
 |---|---|---|---|
@@ -145,8 +144,8 @@ Six planted faults are run by CI. `enable_hold_removed` leaves the weak pull-up 
 always on, in the switch's schematic and layout alike, and fails pulse_cell_current (2.97 uA at tt with
 vdd held at 0.7 V, run on a copy). `margin_leg_long` sizes the margin leg 30 % long in schematic and layout
 and moves the model's own margin trip to 13.76 kOhm at tt, outside model_margin_window. `dummy_access_on`
-puts a dummy cell's access gate on vdd and takes the transistors' margin trip to 17.05 kOhm against the
-model's 10.58 kOhm, failing model_margin_trip. `margin_segment_long` draws the margin segments 30 % long in
+puts a dummy cell's access gate on vdd and takes both trips to the top of their bisections (155.8 and
+13.79 kOhm), failing trip_normal. `margin_segment_long` draws the margin segments 30 % long in
 the layout only and fails the reference's margin_leg and margin_leg_drawn rows, `input_pair_drain_crossed`
 fails the sense amplifier's LVS, and `weak_bits_and` takes `weak_bits` as data AND the margin read, which
 `sequencer_tb` counts as 418 failed checks.

@@ -11,6 +11,7 @@ rtie vdd vpp 1
 renable en 0 1k
 rread rd 0 1k
 rmargin margin 0 1k
+rblank_margin blank_margin 0 1k
 rpgm pgm 0 1k
 rprog prog 0 1k
 rrow0 row0 0 1k
@@ -31,7 +32,7 @@ rrow14 row14 0 1k
 rrow15 row15 0 1k
 
 xcolumn vdd 0 vpp en ready row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12
-+ row13 row14 row15 rd margin pgm prog dout wlp0 wlp1 wlp2 wlp3 wlp4 wlp5 wlp6 wlp7 wlp8 wlp9 wlp10
++ row13 row14 row15 rd margin blank_margin pgm prog dout wlp0 wlp1 wlp2 wlp3 wlp4 wlp5 wlp6 wlp7 wlp8 wlp9 wlp10
 + wlp11 wlp12 wlp13 wlp14 wlp15 fa0 fa1 fa2 fa3 fa4 fa5 fa6 fa7 fa8 fa9 fa10 fa11 fa12 fa13 fa14
 + fa15 otp_column
 cdout dout 0 5f

@@ -8,6 +8,7 @@ rsupply hold vdd 10
 ren hold en 1k
 rrd hold rd 1k
 rmargin hold margin 1k
+rblank_margin hold blank_margin 1k
 rpgm hold pgm 1k
 rprog hold prog 1k
 rrow0 hold row0 1k
@@ -32,7 +33,7 @@ vpulse pulse 0 pulse(0 {vpp} 20n 10n 10n 100n 1)
 rpulse pulse vpp 1.5k
 
 xcolumn vdd 0 vpp en ready row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13
-+ row14 row15 rd margin pgm prog dout wlp0 wlp1 wlp2 wlp3 wlp4 wlp5 wlp6 wlp7 wlp8 wlp9 wlp10 wlp11
++ row14 row15 rd margin blank_margin pgm prog dout wlp0 wlp1 wlp2 wlp3 wlp4 wlp5 wlp6 wlp7 wlp8 wlp9 wlp10 wlp11
 + wlp12 wlp13 wlp14 wlp15 fa0 fa1 fa2 fa3 fa4 fa5 fa6 fa7 fa8 fa9 fa10 fa11 fa12 fa13 fa14 fa15
 + otp_column
 

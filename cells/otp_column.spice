@@ -1,6 +1,6 @@
 * 16-bit anti-fuse OTP column: read and program path
 .subckt otp_column vdd vss vpp en ready row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11
-+ row12 row13 row14 row15 rd margin pgm prog dout wlp0 wlp1 wlp2 wlp3 wlp4 wlp5 wlp6 wlp7 wlp8 wlp9
++ row12 row13 row14 row15 rd margin blank_margin pgm prog dout wlp0 wlp1 wlp2 wlp3 wlp4 wlp5 wlp6 wlp7 wlp8 wlp9
 + wlp10 wlp11 wlp12 wlp13 wlp14 wlp15 fa0 fa1 fa2 fa3 fa4 fa5 fa6 fa7 fa8 fa9 fa10 fa11 fa12 fa13
 + fa14 fa15
 * VPP path
@@ -9,13 +9,14 @@ xenable_shifter en en_hv trig_b vdd vss wl_shifter
 xswitch vpp vpp_col en_hv trig_b trig_fast ready wle vdd vss vpp_switch
 
 * read timing and word-line bootstrap
-xtimer rd pgm prog wle boost pre ref_on wl_on sae vdd vss read_timer
+xtimer rd pgm prog wle blank_range boost pre ref_on wl_on sae vdd vss read_timer
 xboost boost boost_hv wlb vdd vss wlb_boost
 
 * reference, precharge and sense amplifier
 xreference_shifter ref_on ref_top vpp_col vdd vss wl_shifter
-xreference_select wl_on margin normal_select margin_select margin_range vdd vss reference_select
-xreference ref_top wlb normal_select margin_select margin_range bl rbl vdd vss reference
+xreference_select wl_on margin blank_margin normal_select margin_select margin_range blank_range load_on vdd vss
++ reference_select
+xreference ref_top wlb normal_select margin_select margin_range blank_range load_on bl rbl vdd vss reference
 xdummy_bitline rbl vdd vss dummy_bitline
 xprecharge pre pgm prog bl rbl vdd vss precharge
 xsense sae bl rbl dout vdd vss sense_amp

@@ -1,5 +1,5 @@
 * Two-range read reference: rppd legs with replica cell devices, and the bitline loads
-.subckt reference ref_top wlb normal_select margin_select margin_range bl rbl vdd vss
+.subckt reference ref_top wlb normal_select margin_select margin_range blank_range load_on bl rbl vdd vss
 * the select gates, range decode and dummy cells are leaf cells of their own, kept as schematics
 
 * normal leg, 95 kOhm in four segments, then the bitcell's devices
@@ -24,11 +24,19 @@ xmargin_access rbl margin_select margin_b vss sg13_lv_nmos w=2u l=0.13u
 xdummy_r1 vss vss vss rppd w=0.5u l=45.7u b=0
 xdummy_r2 vss vss vss rppd w=0.5u l=45.7u b=0
 
-* bitline loads, about 3.5 kOhm at ss_cold, long for matching
-xload_bl bl vdd vss vss sg13_lv_nmos w=1u l=1.3u ng=2
-xload_rbl rbl vdd vss vss sg13_lv_nmos w=1u l=1.3u ng=2
+* bitline loads, about 3.5 kOhm at ss_cold, long for matching; off in the blank-margin range
+xload_bl bl load_on vss vss sg13_lv_nmos w=1u l=1.3u ng=2
+xload_rbl rbl load_on vss vss sg13_lv_nmos w=1u l=1.3u ng=2
 
 * margin loads, about 1 kOhm in all with the bitline loads
 xmargin_load_bl bl margin_range vss vss sg13_lv_nmos w=2.5u l=1.3u ng=5
 xmargin_load_rbl rbl margin_range vss vss sg13_lv_nmos w=2.5u l=1.3u ng=5
+
+* Blank-margin loads: six equal units on each bitline, two of bl's on against all six of rbl's, with bl's four
+* idle units keeping their drains so that both bitlines carry the same junctions. At the strobe the latch
+* kicks both bitlines up by about 0.1 V and rbl, at a third of bl's impedance, recovers first, which moves
+* the trip about 30 % above the DC ratio's; a ratio of 3 rather than 3.5 puts the trip near 350 kOhm.
+xblank_load_bl bl blank_range vss vss sg13_lv_nmos w=1u l=7u ng=2
+xblank_idle_bl bl vss vss vss sg13_lv_nmos w=2u l=7u ng=4
+xblank_load_rbl rbl blank_range vss vss sg13_lv_nmos w=3u l=7u ng=6
 .ends reference

@@ -1,10 +1,21 @@
 * Range decode and the two reference select gates
-.subckt reference_select wl_on margin normal_select margin_select margin_range vdd vss
-* range decode
-xrange_inv_n normal_range margin vss vss sg13_lv_nmos w=0.74u l=0.13u
-xrange_inv_p normal_range margin vdd vdd sg13_lv_pmos w=1.12u l=0.13u
-xrange_buf_n margin_range normal_range vss vss sg13_lv_nmos w=0.74u l=0.13u
-xrange_buf_p margin_range normal_range vdd vdd sg13_lv_pmos w=1.12u l=0.13u
+.subckt reference_select wl_on margin blank_margin normal_select margin_select margin_range blank_range load_on
++ vdd vss
+* range decode: blank_margin overrides margin, so both pins high select the blank-margin range
+xdecode_inv_n margin_b margin vss vss sg13_lv_nmos w=0.74u l=0.13u
+xdecode_inv_p margin_b margin vdd vdd sg13_lv_pmos w=1.12u l=0.13u
+xdecode_nor_na margin_range margin_b vss vss sg13_lv_nmos w=0.74u l=0.13u
+xdecode_nor_nb margin_range blank_margin vss vss sg13_lv_nmos w=0.74u l=0.13u
+xdecode_nor_pa margin_nor_mid margin_b vdd vdd sg13_lv_pmos w=2.24u l=0.13u
+xdecode_nor_pb margin_range blank_margin margin_nor_mid vdd sg13_lv_pmos w=2.24u l=0.13u
+xrange_inv_n normal_range margin_range vss vss sg13_lv_nmos w=0.74u l=0.13u
+xrange_inv_p normal_range margin_range vdd vdd sg13_lv_pmos w=1.12u l=0.13u
+
+* blank-margin range: its unit loads on, the main load pair off
+xload_inv_n load_on blank_margin vss vss sg13_lv_nmos w=0.74u l=0.13u
+xload_inv_p load_on blank_margin vdd vdd sg13_lv_pmos w=1.12u l=0.13u
+xblank_inv_n blank_range load_on vss vss sg13_lv_nmos w=0.74u l=0.13u
+xblank_inv_p blank_range load_on vdd vdd sg13_lv_pmos w=1.12u l=0.13u
 
 * Both select gates copy the row gate and hang on wl_on beside the 16 row gates, so the replica access
 * gate rises and falls with the selected cell's and the reference is never cut first.

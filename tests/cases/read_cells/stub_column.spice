@@ -11,7 +11,7 @@
 .param wlp_fall_1=20n wlp_fall_2=35n
 
 .subckt otp_column vdd vss vpp en ready row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11
-+ row12 row13 row14 row15 rd margin pgm prog dout wlp0 wlp1 wlp2 wlp3 wlp4 wlp5 wlp6 wlp7 wlp8 wlp9
++ row12 row13 row14 row15 rd margin blank_margin pgm prog dout wlp0 wlp1 wlp2 wlp3 wlp4 wlp5 wlp6 wlp7 wlp8 wlp9
 + wlp10 wlp11 wlp12 wlp13 wlp14 wlp15 fa0 fa1 fa2 fa3 fa4 fa5 fa6 fa7 fa8 fa9 fa10 fa11 fa12 fa13
 + fa14 fa15
 .param r1=20n r2=70n r3=120n r4=170n

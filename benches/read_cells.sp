@@ -190,9 +190,10 @@ foreach read 1 2 3 4
 end
 
 * deselected word lines: from the row select's fall to wlp at vdd/2, the slower of rows 0 and 1
-* A word line still high when the run ends counts as falling at the end, 150 and 100 ns after its row.
-let wlp_fall1 = 200n
-let wlp_fall2 = 200n
+* A word line still high when the run ends counts as falling at 1 us, far above the row's limit, so that a
+* missing fall fails the row rather than reading as a figure the run could have measured.
+let wlp_fall1 = 1u
+let wlp_fall2 = 1u
 meas tran wlp_fall1 when v(wlp0)=half fall=1 td=50n
 meas tran wlp_fall2 when v(wlp1)=half fall=1 td=100n
 let t_wlp_fall_ns = 1e9 * (wlp_fall1 - 50n)
@@ -201,6 +202,7 @@ if 1e9 * (wlp_fall2 - 100n) gt t_wlp_fall_ns
 end
 
 print misreads_normal misreads_margin misreads bl_diff_mv bl_diff_margin_mv t_access_ns t_sae_ns t_boost_ns wlb_droop_mv
+print wlb_sense_v
 print t_window_after_latch_ns t_reference_cut_first_ns t_wlp_fall_ns
 .endc
 .end

@@ -61,9 +61,11 @@ def test_slowest_word_line_in_both_orders(tmp_path, row0, row1, slowest):
     assert figures["t_wlp_fall_ns"] == pytest.approx(slowest, abs=0.1), log
 
 
-def test_word_line_that_never_falls_counts_the_whole_watch(tmp_path):
-    figures, log = run_bench(tmp_path, wlp_fall_1="500n")
-    assert figures["t_wlp_fall_ns"] == pytest.approx(150, abs=0.1), log
+@pytest.mark.parametrize("row, after_row", [("wlp_fall_1", 950), ("wlp_fall_2", 900)])
+def test_word_line_that_never_falls_fails_the_row(tmp_path, row, after_row):
+    # either row's word line still high at the end reads as falling at 1 us, above the 100 ns limit
+    figures, log = run_bench(tmp_path, **{row: "500n"})
+    assert figures["t_wlp_fall_ns"] == pytest.approx(after_row, abs=0.1), log
 
 
 def test_wrong_data_counts_per_range(tmp_path):

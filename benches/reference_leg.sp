@@ -33,9 +33,17 @@ rmargin_range margin_range_source margin_range 1k
 vword_line word_line_source 0 {vdd}
 rword_line word_line_source wl 1k
 
-xref ref_top wlb normal_select margin_select margin_range bl rbl vdd 0 reference
+xref ref_top wlb normal_select margin_select margin_range 0 vdd bl rbl vdd 0 reference
 xcell fa wlb wl bl 0 bitcell
 xfuse wlp fa antifuse r={rfuse} leak=0
+
+* Blank-margin loads: a second reference with its legs off, blank_range high and load_on low, and both
+* bitlines held at 90 mV through zero-volt sources from one supply. The first reference cannot be held so,
+* since its bitlines carry the cell and the legs.
+vhold hold 0 90m
+vsense_blank_bl hold blank_bl 0
+vsense_blank_rbl hold blank_rbl 0
+xblank_ref 0 0 0 0 0 vdd 0 blank_bl blank_rbl vdd 0 reference
 
 .control
 save all
@@ -78,6 +86,16 @@ set margin_bl = $&level
 let current = i(vsense_reference) * 1e6
 set margin_current = $&current
 
+* blank-margin loads, from the held reference of the last operating point
+let bl_ohm = v(blank_bl) / i(vsense_blank_bl)
+let rbl_ohm = v(blank_rbl) / i(vsense_blank_rbl)
+let ratio = bl_ohm / rbl_ohm
+set blank_ratio = $&ratio
+let kohm = bl_ohm / 1000
+set blank_bl_kohm = $&kohm
+let kohm = rbl_ohm / 1000
+set blank_rbl_kohm = $&kohm
+
 let kohm = $normal_ohm / 1000
 set normal_kohm = $&kohm
 let kohm = $margin_ohm / 1000
@@ -92,5 +110,8 @@ echo "normal_rbl_mv = $normal_rbl"
 echo "normal_bl_mv = $normal_bl"
 echo "margin_rbl_mv = $margin_rbl"
 echo "margin_bl_mv = $margin_bl"
+echo "blank_load_ratio = $blank_ratio"
+echo "blank_load_bl_kohm = $blank_bl_kohm"
+echo "blank_load_rbl_kohm = $blank_rbl_kohm"
 .endc
 .end

@@ -1,5 +1,6 @@
 """Reference: common-centroid rppd legs, replica cell devices and interdigitated bitline loads."""
 
+import itertools
 import sys
 from pathlib import Path
 
@@ -43,7 +44,7 @@ def strap(first, second, end):
 
 
 # vss ring of substrate ties
-RING_LEFT, RING_RIGHT, RING_BOTTOM, RING_TOP = -1.8, 14.4, -13.4, 47.6
+RING_LEFT, RING_RIGHT, RING_BOTTOM, RING_TOP = -1.8, 14.4, -23.2, 47.6
 RING = 0.6
 ring_upright = kit.pcell(layout, "ptap1", w=f"{RING}u", l=f"{RING_TOP - RING_BOTTOM}u")
 ring_across = kit.pcell(layout, "ptap1", w=f"{RING_RIGHT - RING_LEFT - 2 * RING}u", l=f"{RING}u")
@@ -129,10 +130,10 @@ for name, y in (("rbl", RBL_Y), ("bl", BL_Y)):
     kit.pin(top, kit.METAL2, name, BUS_LEFT, y - 0.15, BUS_LEFT + 0.5, y + 0.15)
 
 
-def stub(x, y_from, y_to, net):
-    """Metal1 drop across both buses, with its via on its own bus."""
+def stub(x, y_from, y_to, net, buses=(RBL_Y, BL_Y)):
+    """Metal1 drop across both buses of a pair (rbl, bl), with its via on its own bus."""
     kit.box(top, kit.METAL1, x - STUB / 2, min(y_from, y_to), x + STUB / 2, max(y_from, y_to))
-    kit.via1(top, x, RBL_Y if net == "rbl" else BL_Y)
+    kit.via1(top, x, buses[0] if net == "rbl" else buses[1])
 
 
 # Each replica drain gets an open bl stub of its own length beside it, so that bl and rbl carry
@@ -143,7 +144,7 @@ for unit in (MARGIN_UNIT, NORMAL_UNIT):
     stub(x, ACCESS_TOP - 0.6, STUB_BOTTOM, "rbl")
     stub(x + 1.0, ACCESS_TOP - 0.95, STUB_BOTTOM - 0.35, "bl")
 
-# bitline loads, gate at vdd, A B B A (A on bl, B on rbl)
+# bitline loads, gate at load_on, A B B A (A on bl, B on rbl)
 MAIN_BOTTOM = -7.6
 main_finger = kit.pcell(layout, "nmos", w="0.5u", l="1.3u", ng="1")
 main_x = [4.5, 5.5, 6.5, 7.5]
@@ -166,21 +167,70 @@ for x, kind in zip(margin_slots, margin_pattern):
     kit.place(top, main_finger, x - 0.25, MARGIN_TOP, rotation=270)
     stub(x, MARGIN_TOP - 0.2, RBL_Y + 0.15, "bl" if kind == "A" else "rbl")
 kit.box(top, kit.GATPOLY, margin_slots[0] - 0.43, MARGIN_TOP - 1.64, margin_slots[-1] + 0.43, MARGIN_TOP - 0.34)
-kit.box(top, kit.METAL1, margin_slots[0] - 0.25, RING_BOTTOM, margin_slots[-1] + 0.25, MARGIN_TOP - 1.75)
+# The sources go to the ring's right side, which leaves the left side free for the blank-margin links.
+kit.box(top, kit.METAL1, margin_slots[0] - 0.25, MARGIN_TOP - 2.35, RING_RIGHT, MARGIN_TOP - 1.75)
 margin_gate = MARGIN_TOP - 0.99
 gate_contact(margin_slots[0] - 0.65, margin_gate, margin_slots[0] - 0.43)
+
+# blank-margin bus pair below the margin loads, linked to the bitline buses on the left. bl's link runs
+# beside the ring, which leaves both bitlines with about the same capacitance.
+RBL_BLANK_Y, BL_BLANK_Y = -12.8, -13.6
+BLANK_PITCH = 1.1
+blank_pattern = "BIABIBBIBAIB"
+blank_slots = [0.2 + BLANK_PITCH * k for k in range(len(blank_pattern))]
+for upper, lower, x in ((RBL_Y, RBL_BLANK_Y, -0.3), (BL_Y, BL_BLANK_Y, -0.8)):
+    kit.box(top, kit.METAL2, -0.95, lower - 0.15, blank_slots[-1] + 0.3, lower + 0.15)
+    kit.box(top, kit.METAL1, x - STUB / 2, lower, x + STUB / 2, upper)
+    kit.via1(top, x, upper)
+    kit.via1(top, x, lower)
+
+# blank-margin loads, A on bl and B on rbl at blank_range, I bl's idle fingers at vss; the mirrored line
+# B I A B I B B I B A I B puts all three centroids on its middle, and A's pair lies as far out (rms) as B's six
+BLANK_TOP = -14.1
+blank_finger = kit.pcell(layout, "nmos", w="0.5u", l="7u", ng="1")
+for x, kind in zip(blank_slots, blank_pattern):
+    kit.place(top, blank_finger, x - 0.25, BLANK_TOP, rotation=270)
+    stub(x, BLANK_TOP - 0.2, RBL_BLANK_Y + 0.15, "rbl" if kind == "B" else "bl", (RBL_BLANK_Y, BL_BLANK_Y))
+    if kind == "I":
+        # idle gate: a poly tail past the source end, contacted into the vss block below the finger
+        kit.box(top, kit.GATPOLY, x + 0.33, BLANK_TOP - 8.08, x + 0.47, BLANK_TOP - 7.0)
+        kit.box(top, kit.GATPOLY, x - 0.16, BLANK_TOP - 8.08, x + 0.47, BLANK_TOP - 7.76)
+        kit.box(top, kit.CONT, x - 0.08, BLANK_TOP - 8.0, x + 0.08, BLANK_TOP - 7.84)
+kit.box(top, kit.METAL1, blank_slots[0] - 0.25, RING_BOTTOM, blank_slots[-1] + 0.25, BLANK_TOP - 7.45)
+
+# on-fingers joined in runs, each contacted between its pair or beyond the end of the line
+blank_gate = BLANK_TOP - 3.84
+blank_pads = []
+runs = itertools.groupby(range(len(blank_pattern)), key=lambda k: blank_pattern[k] != "I")
+for run in (list(group) for on, group in runs if on):
+    left, right = blank_slots[run[0]], blank_slots[run[-1]]
+    kit.box(top, kit.GATPOLY, left - 0.43, BLANK_TOP - 7.34, right + 0.43, BLANK_TOP - 0.34)
+    if len(run) > 1:
+        pad = poly_from = (left + right) / 2
+    elif run[0] == 0:
+        pad, poly_from = left - 0.5, left - 0.43
+    else:
+        pad, poly_from = right + 0.5, right + 0.43
+    gate_contact(pad, blank_gate, poly_from)
+    blank_pads.append(pad)
+for x in blank_pads[:-1]:
+    kit.via1(top, x, blank_gate)
 
 # gate and feed lines, out on metal2
 lines = [("ref_top", 2.6, REF_TOP_Y, BUS_LEFT), ("wlb", margin_pad, block_gate, BUS_LEFT),
          ("margin_select", margin_pad, access_gate, BUS_LEFT),
          ("normal_select", normal_pad, access_gate, RING_RIGHT),
-         ("vdd", main_x[0] - 0.65, main_gate, BUS_LEFT),
-         ("margin_range", margin_slots[0] - 0.65, margin_gate, BUS_LEFT)]
+         ("load_on", main_x[0] - 0.65, main_gate, BUS_LEFT),
+         ("margin_range", margin_slots[0] - 0.65, margin_gate, BUS_LEFT),
+         ("blank_range", blank_pads[-1], blank_gate, BUS_LEFT)]
 for name, x, y, edge in lines:
     kit.via1(top, x, y)
     kit.box(top, kit.METAL2, min(x, edge), y - 0.15, max(x, edge), y + 0.15)
     pin_x = edge + 0.5 if edge < x else edge - 0.5
     kit.pin(top, kit.METAL2, name, min(edge, pin_x), y - 0.15, max(edge, pin_x), y + 0.15)
 kit.pin(top, kit.METAL1, "vss", RING_LEFT, RING_BOTTOM, RING_LEFT + RING, RING_BOTTOM + RING)
+# vdd stays a port for the column's netlist, though no device inside uses it
+VDD_Y = -5.65
+kit.pin(top, kit.METAL2, "vdd", BUS_LEFT, VDD_Y - 0.15, BUS_LEFT + 0.5, VDD_Y + 0.15)
 
 print(kit.write(layout, top))

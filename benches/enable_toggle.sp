@@ -65,7 +65,8 @@ option abstol=1e-10 vntol=1e-5 chgtol=1e-13
 save vpp i(vpad) xcolumn.trig_b xcolumn.xclamp.gate xcolumn.vpp_col
 tran 0.1n 2.2u 0 1n
 
-* The clamp's gate must stay well under the hv threshold (about 0.6 V at ff_hot), and trig_b near the pad.
+* The clamp's gate is the figure: at ff_hot the 200 um clamp draws 0.14 uA with 0.135 V on it, 4.5 uA with
+* 0.3 V and 93 uA with 0.45 V.
 let clamp_gate_peak_v = vecmax(v(xcolumn.xclamp.gate))
 let trig_dip = v(vpp) - v(xcolumn.trig_b)
 let trig_b_dip_v = vecmax(trig_dip)

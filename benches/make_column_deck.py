@@ -8,7 +8,8 @@ PATTERNS = {
     "a": ("r=30k", "r=1e12 leak=1u", "30 kOhm and blank cells in a checkerboard"),
     "b": ("r=5k", "r=30k", "5 kOhm and 30 kOhm cells in a checkerboard"),
 }
-DRIVEN = ["en"] + [f"row{i}" for i in ROWS] + ["rd", "margin"]
+DRIVEN = ["en"] + [f"row{i}" for i in ROWS] + ["rd", "margin", "blank_margin"]
+RESULTS = ["data", "weak", "leaky"]
 
 
 def wrapped(head, words, width=100):
@@ -25,15 +26,17 @@ def sequencer_outputs():
     """Output nodes of the co-simulation, port by port in declared order, each port's most significant bit first."""
     nodes = []
     for tag in PATTERNS:
-        nodes += [f"margin_d_{tag}", f"rd_d_{tag}", f"en_d_{tag}"] + [f"row_d_{tag}{i}" for i in reversed(ROWS)]
+        nodes += [f"blank_margin_d_{tag}", f"margin_d_{tag}", f"rd_d_{tag}", f"en_d_{tag}"] \
+            + [f"row_d_{tag}{i}" for i in reversed(ROWS)]
     for tag in PATTERNS:
-        nodes += [f"data_d_{tag}{i}" for i in reversed(ROWS)] + [f"weak_d_{tag}{i}" for i in reversed(ROWS)]
+        for word in RESULTS:
+            nodes += [f"{word}_d_{tag}{i}" for i in reversed(ROWS)]
     return nodes + [f"done_d_{tag}" for tag in reversed(PATTERNS)]
 
 
 def deck():
     lines = [
-        "OTP column read from power-up by its sequencer, two patterns in both ranges",
+        "OTP column read from power-up by its sequencer, two patterns in all three ranges",
         "* Written by benches/make_column_deck.py.",
         "* VDD and VPP ramp together in 100 ns, which fires the VPP trigger; the sequencers wait for ready.",
         ".include ../cells/otp_column.spice",
@@ -67,7 +70,7 @@ def deck():
     lines += wrapped(".subckt booted_column", ports)
     lines += [f"xinput_{name} {name}_in {name} vdd vss column_input" for name in DRIVEN]
     lines += ["rpgm pgm vss 1k", "rprog prog vss 1k"]
-    column = ["vdd", "vss", "vpp", "en", "ready"] + [f"row{i}" for i in ROWS] + ["rd", "margin", "pgm", "prog", "dout"] \
+    column = ["vdd", "vss", "vpp", "en", "ready"] + [f"row{i}" for i in ROWS] + ["rd", "margin", "blank_margin", "pgm", "prog", "dout"] \
         + [f"wlp{i}" for i in ROWS] + [f"fa{i}" for i in ROWS]
     lines += wrapped("xcolumn", column + ["otp_column"])
     lines += [".ends booted_column", ""]
@@ -84,9 +87,9 @@ def deck():
     for tag, (even, odd, description) in PATTERNS.items():
         lines.append(f"* pattern {tag}: {description}")
         lines.append(f"areturn_{tag} [ready_{tag} dout_{tag}] [ready_d_{tag} dout_d_{tag}] to_digital")
-        digital = [f"{name}_d_{tag}" for name in ("en",)] + [f"row_d_{tag}{i}" for i in ROWS] + [f"rd_d_{tag}", f"margin_d_{tag}"]
+        digital = [f"en_d_{tag}"] + [f"row_d_{tag}{i}" for i in ROWS] + [f"{name}_d_{tag}" for name in DRIVEN[-3:]]
         lines += wrapped(f"adrive_{tag} [", digital + ["]", "["] + [f"{name}_{tag}" for name in DRIVEN] + ["]", "to_analog"])
-        results = [f"done_d_{tag}"] + [f"data_d_{tag}{i}" for i in ROWS] + [f"weak_d_{tag}{i}" for i in ROWS]
+        results = [f"done_d_{tag}"] + [f"{word}_d_{tag}{i}" for word in RESULTS for i in ROWS]
         lines += wrapped(f"aresult_{tag} [", results + ["]", "["] + [name.replace("_d_", "_") for name in results] + ["]", "to_analog"])
         ports = ["vdd", "0", "vpp", f"ready_{tag}", f"dout_{tag}"] + [f"{name}_{tag}" for name in DRIVEN] \
             + [f"wlp_{tag}{i}" for i in ROWS] + [f"fa_{tag}{i}" for i in ROWS]
@@ -94,7 +97,7 @@ def deck():
         lines += [f"xfuse_{tag}{i} wlp_{tag}{i} fa_{tag}{i} antifuse {even if i % 2 == 0 else odd}" for i in ROWS]
         lines.append("")
 
-    names = [name for tag in PATTERNS for name in [f"done_{tag}"] + [f"data_{tag}{i}" for i in ROWS] + [f"weak_{tag}{i}" for i in ROWS]]
+    names = [name for tag in PATTERNS for name in [f"done_{tag}"] + [f"{word}_{tag}{i}" for word in RESULTS for i in ROWS]]
     lines.append(".control")
     lines.append("* XSPICE would cut trtol to 1 for the whole circuit; 7 keeps the step control of the other benches")
     lines.append("set xtrtol=7")
@@ -103,7 +106,7 @@ def deck():
     lines.append("option abstol=1e-10 vntol=1e-5 chgtol=1e-13")
     lines += wrapped("save vdd", names)
     lines += ["* the run ends once both sequencers are done", "stop when v(done_a) > 0.5 when v(done_b) > 0.5",
-              "tran 0.2n 8u 0 0.2n", "", "* every result bit as read at the end, one line each",
+              "tran 0.2n 12u 0 0.2n", "", "* every result bit as read at the end, one line each",
               "let last = length(time) - 1", "let half = v(vdd)[last] / 2"]
     lines += wrapped("foreach name", names)
     lines += ["  let level = v($name)[last] gt half", '  echo "$name = $&level"', "end", ".endc", ".end"]

@@ -18,9 +18,10 @@ set_load 0.010 [all_outputs]
 # Port budgets from the mean clock arrival
 set outside [at_mean_arrival clk]
 
-# dout settles within the 20 ns access time after rd rises and is sampled two clocks (40 ns) later,
-# so a one-period budget with 4 ns outside is stricter than the column needs. It changes no sooner
-# than the rd fall that the sampling edge launches, hence -min 0.
+# dout settles within the access time after rd rises (20 ns, or 40 ns in the blank-margin range) and
+# is sampled 40 ns after rd on a rising edge, or 70 ns after it on a falling edge in the blank-margin
+# range. A budget of one period, or half a period to the falling edge, with 4 ns outside is therefore
+# stricter than the column needs. dout then holds until the next read's access time, hence -min 0.
 # rst_n is taken as released in step with clk, so recovery and removal are timed; a release that is
 # not would need a synchroniser in front.
 set_input_delay {*}$outside -max 4.0 [get_ports {dout rst_n}]
@@ -32,7 +33,7 @@ set_input_delay -clock clk 0.0 [get_ports ready]
 set_max_delay 20 -ignore_clock_latency -from [get_ports ready]
 set_false_path -hold -from [get_ports ready]
 
-# The column acts on en, row, rd and margin within a 100 ns read slot, and data, weak_bits and done
-# are static once done rises; 4 ns outside is ample for both.
+# The column acts on en, row, rd and the range pins within a read slot of 100 or 200 ns, and the result
+# words and done are static once done rises; 4 ns outside is ample for both.
 set_output_delay {*}$outside -max 4.0 [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]

@@ -4,7 +4,7 @@
 module sequencer_reset;
 
   localparam real CLOCK_NS = 20.0;
-  localparam int OUTPUT_BITS = 52;
+  localparam int OUTPUT_BITS = 69;
   localparam int CLOCKS_BEFORE = 3;
   localparam int RESET_CLOCKS = 5;
   localparam int CLOCKS_AFTER = 8;
@@ -27,12 +27,14 @@ module sequencer_reset;
   string phase;
 
   function automatic string bit_name(input int index);
-    if (index == 51) return "en";
-    if (index >= 35) return $sformatf("row[%0d]", index - 35);
-    if (index == 34) return "rd";
-    if (index == 33) return "margin";
-    if (index >= 17) return $sformatf("data[%0d]", index - 17);
-    if (index >= 1) return $sformatf("weak_bits[%0d]", index - 1);
+    if (index == 68) return "en";
+    if (index >= 52) return $sformatf("row[%0d]", index - 52);
+    if (index == 51) return "rd";
+    if (index == 50) return "margin";
+    if (index == 49) return "blank_margin";
+    if (index >= 33) return $sformatf("data[%0d]", index - 33);
+    if (index >= 17) return $sformatf("weak_bits[%0d]", index - 17);
+    if (index >= 1) return $sformatf("leaky_bits[%0d]", index - 1);
     return "done";
   endfunction
 
@@ -47,12 +49,13 @@ module sequencer_reset;
   endfunction
 
   for (genvar k = 0; k < 2; k++) begin : power_up
-    wire                   en, rd, margin, done;
-    wire [15:0]            row, data, weak_bits;
-    wire [OUTPUT_BITS-1:0] outputs = {en, row, rd, margin, data, weak_bits, done};
+    wire                   en, rd, margin, blank_margin, done;
+    wire [15:0]            row, data, weak_bits, leaky_bits;
+    wire [OUTPUT_BITS-1:0] outputs = {en, row, rd, margin, blank_margin, data, weak_bits, leaky_bits, done};
 
     otp_sequencer sequencer (
-        .clk, .rst_n, .ready, .dout(dout_state[k]), .en, .row, .rd, .margin, .data, .weak_bits, .done
+        .clk, .rst_n, .ready, .dout(dout_state[k]), .en, .row, .rd, .margin, .blank_margin, .data, .weak_bits,
+        .leaky_bits, .done
     );
 
     // every value that an output takes while checking is on

@@ -264,6 +264,49 @@ LVS compares the length of a series-merged resistor
    leg's value at tt as well, because they check the value that sets the trip rather than the drawn
    length, and the pending list records what the help and the runs say.
 
+Blank-margin range
+------------------
+
+Kickback moved the blank-margin trip
+   With the plan's load ratio of 3.5 (two unit loads on ``bl`` against seven on ``rbl``) the trip at tt on the
+   schematic was about 475 kOhm, not the 342 kOhm of the DC ratio: a 400 kOhm cell read 1 although
+   ``V(bl) - V(rbl)`` was -12 mV before the strobe. The waveform after ``sae`` showed the cause. The latch's
+   tail lifts both bitlines by 60 to 100 mV within 0.5 ns, and ``rbl``, at a quarter of ``bl``'s impedance,
+   recovers first, so ``bl`` stays above it while the weak tail integrates. The shift is a fixed share of the
+   reference current and does not depend on the load value, so we take it into the ratio: two units on ``bl``
+   against six on ``rbl``. The trip is then 327 kOhm at tt on the extracted cells (274 to 371 kOhm over the
+   five corners), and the model takes the latch offset of this range from a sense amplifier run with the
+   range's own source impedances.
+
+A strobe glitch at power-up read as the strobe
+   At ss_cold ``sae`` crosses vdd/2 once while the supply ramps, 0.8 ns into the run. The trip bench's
+   differential probes in the blank-margin range read the bitlines there, and the model bench took a strobe
+   time of -13.3 ns from it, which the model refuses. The decisions, taken from ``dout`` at the end of each
+   read, were right. Both benches now look for the strobe from 13 ns on, after the supply ramp.
+
+An R and C stand-in missed the blank-margin offset
+   The model's first blank-margin offset came from the sense amplifier fed through two resistors with
+   100 fF on each input, and the model's trip then missed the transistors' by 14 to 16 % at tt. An AC
+   analysis at the read point gave 100 fF on ``bl`` but 167 fF on ``rbl``, mostly the channels of ``rbl``'s
+   six unit loads, which are on in this range, and the units' gates sit on the range decode's small drivers,
+   which take part of the kickback. The model bench now measures the offset on the real bitline blocks
+   (reference, decode, cells, dummy cells and precharge, ``benches/model/blank_offset.spice``), with the
+   latch's floating tail started at the level the column's read gives it: -17.35 mV at tt against
+   -17.4 mV in the whole column, and the model's trip within 1.2 % of the transistors' at four corners.
+
+Word-line release could not fail on row 1
+   ``read_cells`` gave a word line that never fell the time of the run's end, which is exactly the row's
+   100 ns for row 1, so a stuck ``wlp1`` passed. A missing fall now counts as 1 us, and the row also runs on
+   the 30 mismatch samples at ss_cold and 1.08 V. At 1.0 V, outside the specified supply, every run misses it
+   (``doc/records/word_line_release_low_supply.txt``); no read was wrong there.
+
+The cell's own row could barely fail
+   ``cell_path`` in the bitcell's configuration measures the path at a 30 kOhm fuse, 1.43 to 1.55 kOhm against
+   5 kOhm, and either device drawn at half its width still passed it. The path is largest at a strong cell's
+   current, so a second row measures it at a 1 kOhm fuse with ``wlb`` at its ss_cold level: 2.87 to 3.29 kOhm
+   drawn, 4.15 kOhm or more with either device at half width, against 3.8 kOhm
+   (``doc/records/bitcell_half_width.txt``).
+
 Logic and benches
 -----------------
 

@@ -21,23 +21,33 @@ vword_line word_line_source 0 {vdd}
 rword_line word_line_source wl 1k
 
 * reference block with both legs deselected: only its bitline loads act
-vmargin_range margin_range_source 0 {range*vdd}
+* range 0 is the normal range, 1 the margin range and 2 the blank-margin range
+vmargin_range margin_range_source 0 {(range == 1 ? 1 : 0) * vdd}
 rmargin_range margin_range_source margin_range 1k
+vblank_range blank_range_source 0 {(range == 2 ? 1 : 0) * vdd}
+rblank_range blank_range_source blank_range 1k
+vload_on load_on_source 0 {(range == 2 ? 0 : 1) * vdd}
+rload_on load_on_source load_on 1k
 rnormal_select normal_select 0 1k
 rmargin_select margin_select 0 1k
 rref_top ref_top vdd 1k
-xref ref_top wlb normal_select margin_select margin_range bl rbl vdd 0 reference
+xref ref_top wlb normal_select margin_select margin_range blank_range load_on bl rbl vdd 0 reference
 
 .control
-* Two fuse values either side of each range's leg give the straight line 1/I = (R_path + R) / V_drive.
-foreach range 0 1
+* Two fuse values either side of each range's trip give the straight line 1/I = (R_path + R) / V_drive.
+foreach range 0 1 2
   alterparam range = $range
   if $range = 0
     set name = normal
     set fuses = ( 65e3 130e3 )
-  else
+  end
+  if $range = 1
     set name = margin
     set fuses = ( 7e3 14e3 )
+  end
+  if $range = 2
+    set name = blank
+    set fuses = ( 250e3 500e3 )
   end
   set point = low
   foreach fuse $fuses

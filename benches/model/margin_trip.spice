@@ -9,7 +9,8 @@ alterparam range = 1
 * Probes at 0.9 and 1.14 times the 10.5 kOhm leg narrow the bracket, then three bisection steps follow,
 * with the trip bench's 0.1 ns step for reads near balance. The bracket reaches 20 kOhm so that a leg
 * drawn far too long still gives a trip, and the model's figures, rather than a void run.
-* The read of a programmed cell also gives the strobe and access times of the model.
+* The read of a programmed cell also gives the strobe and access times of the model. They are timed from
+* 13 ns on, since sae rises past vdd/2 for a moment while vdd ramps up at ss_cold.
 set low = 7e3
 set high = 20e3
 set sense_ns = 0
@@ -33,8 +34,8 @@ foreach resistance 9.5e3 12e3 0 0 0
       set low = $resistance
     end
     let half = 0.5 * supply_level
-    meas tran rd_to_sae trig v(rd) val=half rise=1 targ v(xcolumn.sae) val=half rise=1
-    meas tran rd_to_dout trig v(rd) val=half rise=1 targ v(dout) val=half rise=1
+    meas tran rd_to_sae trig v(rd) val=half rise=1 targ v(xcolumn.sae) val=half rise=1 td=13n
+    meas tran rd_to_dout trig v(rd) val=half rise=1 targ v(dout) val=half rise=1 td=13n
     let strobe = rd_to_sae * 1e9
     let access = rd_to_dout * 1e9
     set sense_ns = $&strobe

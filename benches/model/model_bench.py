@@ -1,4 +1,4 @@
-"""Model bench: block runs give the model's parameters, then the model's trips and the transistors' margin trip."""
+"""Model bench: block runs give the model's parameters, then the model's trips against the transistors'."""
 
 import math
 import os
@@ -82,25 +82,53 @@ def ngspice(folder, path):
     return run.stdout
 
 
+def load_at(level_mv, points):
+    """bl's load (Ohm) at a bl level (mV), linear in the level between two (bl mV, cell uA) points."""
+    (first_mv, first_ua), (second_mv, second_ua) = points
+    if not (first_mv > 0 and second_mv > 0 and first_ua > 0 and second_ua > 0 and first_mv != second_mv):
+        raise BenchError(f"bl load points unusable: {first_mv} mV {first_ua} uA, {second_mv} mV {second_ua} uA")
+    first_ohm = first_mv * 1e3 / first_ua
+    second_ohm = second_mv * 1e3 / second_ua
+    return first_ohm + (second_ohm - first_ohm) * (level_mv - first_mv) / (second_mv - first_mv)
+
+
+def blank_center_ohm(rbl_mv, points, drive_v, path_ohm):
+    """The fuse whose cell current puts bl at rbl's level, where the blank-margin offset search is centred."""
+    return drive_v * 1e6 / (rbl_mv * 1e3 / load_at(rbl_mv, points)) - path_ohm
+
+
+def blank_parameters(reference_ua, rbl_mv, points, offset_mv):
+    """Blank-margin load, ratio and offset; bl's load is taken at its level at the trip, rbl's plus the offset."""
+    if not (reference_ua > 0 and rbl_mv > 0):
+        raise BenchError(f"blank-margin reference unusable: {reference_ua} uA at {rbl_mv} mV")
+    load_ohm = load_at(rbl_mv + offset_mv, points)
+    return {"blank_load_ohm": load_ohm, "blank_reference_ua": reference_ua,
+            "blank_load_ratio": load_ohm / (rbl_mv * 1e3 / reference_ua), "blank_offset_mv": offset_mv}
+
+
 def cell_path(folder):
-    names = [f"{kind}_{range_name}_{point}_{unit}" for range_name in ("normal", "margin")
+    """Drive, path and bl load of each range; the blank-margin load is left to the caller, as its points."""
+    names = [f"{kind}_{range_name}_{point}_{unit}" for range_name in ("normal", "margin", "blank")
              for point in ("low", "high") for kind, unit in (("fuse", "ohm"), ("cell", "ua"), ("bl", "mv"))]
     found = figures(ngspice(folder, deck(folder, "cell_path", "cell_path.spice",
                                          includes=[ROOT / "benches" / "antifuse.spice"])), names)
     result = {}
-    for range_name in ("normal", "margin"):
+    for range_name in ("normal", "margin", "blank"):
         low, high = ((found[f"fuse_{range_name}_{point}_ohm"], found[f"cell_{range_name}_{point}_ua"])
                      for point in ("low", "high"))
         drive_v, path_ohm = straight_line(*low, *high)
-        # load at the current nearest the trip: the bitline level over the cell current
-        load_ohm = found[f"bl_{range_name}_low_mv"] * 1e3 / found[f"cell_{range_name}_low_ua"]
-        result.update({f"{range_name}_drive_v": drive_v, f"{range_name}_path_ohm": path_ohm,
-                       f"{range_name}_load_ohm": load_ohm})
-    return result
+        result.update({f"{range_name}_drive_v": drive_v, f"{range_name}_path_ohm": path_ohm})
+        if range_name != "blank":
+            # load at the current nearest the trip: the bitline level over the cell current
+            result[f"{range_name}_load_ohm"] = (found[f"bl_{range_name}_low_mv"] * 1e3
+                                                / found[f"cell_{range_name}_low_ua"])
+    blank_points = [(found[f"bl_blank_{point}_mv"], found[f"cell_blank_{point}_ua"]) for point in ("low", "high")]
+    return result, blank_points
 
 
 def reference(folder):
-    names = ["reference_normal_ua", "rbl_normal_mv", "reference_margin_ua", "rbl_margin_mv"]
+    names = [f"{kind}_{range_name}_{unit}" for range_name in ("normal", "margin", "blank")
+             for kind, unit in (("reference", "ua"), ("rbl", "mv"))]
     return figures(ngspice(folder, deck(folder, "reference", "reference.spice")), names)
 
 
@@ -114,6 +142,20 @@ def sense_offset(folder, common_v, load_ohm):
     return found["offset_mv"]
 
 
+def blank_offset(folder, center_ohm, tail_v):
+    """Latch offset of the blank-margin range; the selected fuse is searched from 0.5 to 2 times center_ohm."""
+    if not center_ohm > 0:
+        raise BenchError(f"blank-margin fuse must be positive, not {center_ohm} Ohm")
+    stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    parameters = {"fuse_low": 0.5 * center_ohm, "fuse_high": 2 * center_ohm, "steps": 9, "tail": tail_v}
+    found = figures(ngspice(folder, deck(folder, "blank_offset", "blank_offset.spice", parameters,
+                                         includes=[stdcells, ROOT / "benches" / "antifuse.spice"])),
+                    ["blank_offset_mv", "read_one", "read_zero"])
+    if found["read_one"] != 1 or found["read_zero"] != 1:
+        raise BenchError(f"blank-margin latch offset lies outside a fuse of 0.5 to 2 times {center_ohm:.4g} Ohm")
+    return found["blank_offset_mv"]
+
+
 def margin_trip(folder):
     includes = [ROOT / "cells" / "otp_column.spice", ROOT / "benches" / "antifuse.spice",
                 ROOT / "benches" / "row0_read.spice"]
@@ -121,6 +163,18 @@ def margin_trip(folder):
                     ["transistor_margin_trip_kohm", "sense_ns", "access_ns", "read_one", "read_zero"])
     if found["read_one"] != 1 or found["read_zero"] != 1:
         raise BenchError("the margin trip lies outside the bisection's bracket of 7 to 20 kOhm")
+    return found
+
+
+def blank_margin_trip(folder):
+    includes = [ROOT / "cells" / "otp_column.spice", ROOT / "benches" / "antifuse.spice",
+                ROOT / "benches" / "row0_read.spice"]
+    found = figures(ngspice(folder, deck(folder, "blank_margin_trip", "blank_margin_trip.spice",
+                                         includes=includes)),
+                    ["transistor_blank_margin_trip_kohm", "blank_sense_ns", "blank_access_ns", "tail_v",
+                     "read_one", "read_zero"])
+    if found["read_one"] != 1 or found["read_zero"] != 1:
+        raise BenchError("the blank-margin trip lies outside the bisection's bracket of 150 kOhm to 1.5 MOhm")
     return found
 
 
@@ -142,7 +196,7 @@ def model_trips(folder):
     (folder / "model_trips.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise BenchError("the model failed: " + (run.stdout + run.stderr).strip())
-    return figures(run.stdout, ["model_margin_trip_kohm", "model_normal_trip_kohm"])
+    return figures(run.stdout, ["model_margin_trip_kohm", "model_normal_trip_kohm", "model_blank_margin_trip_kohm"])
 
 
 def main():
@@ -153,7 +207,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
 
     # block runs
-    parameters = cell_path(folder)
+    parameters, blank_points = cell_path(folder)
     legs = reference(folder)
     parameters["normal_reference_ua"] = legs["reference_normal_ua"]
     parameters["margin_reference_ua"] = legs["reference_margin_ua"]
@@ -165,6 +219,15 @@ def main():
     transistors = margin_trip(folder)
     parameters["sense_ns"] = transistors["sense_ns"]
     parameters["access_ns"] = transistors["access_ns"]
+    blank = blank_margin_trip(folder)
+
+    # blank-margin range, whose latch starts from the tail level of the column's reads
+    center_ohm = blank_center_ohm(legs["rbl_blank_mv"], blank_points, parameters["blank_drive_v"],
+                                  parameters["blank_path_ohm"])
+    offset_mv = blank_offset(folder, center_ohm, blank["tail_v"])
+    parameters.update(blank_parameters(legs["reference_blank_ua"], legs["rbl_blank_mv"], blank_points, offset_mv))
+    parameters["blank_sense_ns"] = blank["blank_sense_ns"]
+    parameters["blank_access_ns"] = blank["blank_access_ns"]
 
     # model
     write_parameters(folder / "model.params", parameters, corner)
@@ -174,9 +237,14 @@ def main():
         print(f"{name} = {value:.6g}")
     print(f"model_margin_trip_kohm = {model['model_margin_trip_kohm']:.4f}")
     print(f"model_normal_trip_kohm = {model['model_normal_trip_kohm']:.4f}")
+    print(f"model_blank_margin_trip_kohm = {model['model_blank_margin_trip_kohm']:.4f}")
     print(f"transistor_margin_trip_kohm = {transistors['transistor_margin_trip_kohm']:.4f}")
+    print(f"transistor_blank_margin_trip_kohm = {blank['transistor_blank_margin_trip_kohm']:.4f}")
     error = error_pct(model["model_margin_trip_kohm"], transistors["transistor_margin_trip_kohm"])
     print(f"margin_trip_error_pct = {error:.3f}")
+    error = error_pct(model["model_blank_margin_trip_kohm"], blank["transistor_blank_margin_trip_kohm"])
+    print(f"blank_margin_trip_error_pct = {error:.3f}")
+    print(f"blank_tail_v = {blank['tail_v']:.4f}")
 
 
 if __name__ == "__main__":

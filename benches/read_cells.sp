@@ -83,7 +83,9 @@ xfuse15 wlp15 fa15 antifuse r=1e12 leak=1u
 * with 1 ns some samples stopped with a timestep too small at the boost and at the end of the window, and
 * with 0.2 ns, once the VPP path and cells were drawn, 1 of 300 stopped as dout switched (ff_hot, 1.0 V,
 * sample 28). The charge tolerance stays too: at 0.1 fC 3 of 150 samples at ff_hot stopped at the strobe.
-option abstol=1e-10 vntol=1e-5 chgtol=5e-14
+* trtol at 15 instead of 7 takes a run 18 % less time and moves no differential by 0.01 mV; every one of the
+* 305 runs that the rows name ran with it, where 30 had stopped 1 of 120 at ff_hot.
+option abstol=1e-10 vntol=1e-5 chgtol=5e-14 trtol=15
 save v(vdd) v(rd) v(dout) v(xcolumn.sae) v(xcolumn.bl) v(xcolumn.rbl) v(xcolumn.wlb)
 save v(wlp0) v(wlp1) v(xcolumn.wl0) v(xcolumn.wl1) v(xcolumn.wl2) v(xcolumn.wl3) v(xcolumn.normal_select) v(xcolumn.margin_select)
 tran 0.2n 200n 0 0.1n uic

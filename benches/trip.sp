@@ -7,7 +7,7 @@ Trip points of the three read ranges by bisection of the row 0 fuse
 
 .control
 * Currents below 0.1 nA and charges below 0.1 fC do not hold the step back.
-option abstol=1e-10 vntol=1e-5 chgtol=1e-13
+option abstol=1e-10 vntol=1e-5 chgtol=1e-13 trtol=15
 save v(vdd) v(dout) v(xcolumn.sae) v(xcolumn.bl) v(xcolumn.rbl)
 
 * Each read keeps its results in shell variables, because every tran starts a new plot.

@@ -7,7 +7,9 @@ top of an sg13_hv blocking transistor and an sg13_lv access transistor, and the 
 bitline. A read compares the cell current with a replica of the same path in which an rppd leg stands in
 for the fuse, so the trip point is a resistance set by the leg. The ``margin`` pin selects the normal range
 (a leg of about 95 kOhm, for boot loading) or the margin range (about 10 kOhm), in which a weakly
-programmed bit reads as blank before it fails in the field. A gate-driven VPP clamp with an RC trigger
+programmed bit reads as blank before it fails in the field. The ``blank_margin`` pin selects a third
+range that trips near 350 kOhm, in which a blank cell that an ESD event or a program disturb has partly
+broken down reads as programmed while it still reads 0 in the normal range. A gate-driven VPP clamp with an RC trigger
 of about 1 us, after Circuit D of "ESD Avoiding Circuits for Solving OTP Memory Falsely Programmed
 Issues" (Section III), also shuts the VPP switch and the access gates, so a fast edge on VPP never
 reaches the cells while a program ramp of 20 us or more passes.
@@ -58,6 +60,10 @@ Ports
      - in
      - vdd
      - 1 selects the margin range
+   * - blank_margin
+     - in
+     - vdd
+     - 1 selects the blank-margin range, whatever ``margin`` is
    * - pgm, prog
      - in
      - vdd
@@ -91,6 +97,11 @@ Operating modes
      - as above with ``margin`` high
      - tied to vdd
      - trips near 10 kOhm (8 to 13 kOhm), so a 5 kOhm cell reads 1 and a 30 kOhm cell reads 0
+   * - Read, blank-margin range
+     - as above with ``blank_margin`` high
+     - tied to vdd
+     - trips near 350 kOhm (250 to 600 kOhm), so a 1 uA blank reads 0 and a 200 kOhm cell reads 1; the
+       strobe comes about 22 ns after ``rd``
    * - Program
      - ``en``, ``pgm`` and one row high; ``prog`` high for the program pulse
      - 3.3 V, reached by a ramp of 20 us or more

@@ -419,6 +419,25 @@ Other attempts at the CI's CPU time
      but stopped at ss_cold at 2.38 us with a timestep too small, now that three blocks are extracted (the
      schematic had run with 0.3 ns). Dropped.
 
+   * With the blank-margin range, which adds a third pass of 16 reads in 200 ns slots to the column bench,
+     a mismatch bench of 65 runs and a third bisection in ``trip`` and the model bench, we looked again at
+     where a run's time goes. ngspice's statistics of a ``read_blank_margin`` run at fs_hot give 1469 time
+     points for 118 ns of simulated time at its 0.1 ns maximum step, about three Newton iterations each, so
+     in the read benches the cost follows the simulated time. A comb of breakpoints every 0.1 ns around each
+     read of ``read_cells``, with a 0.5 ns maximum step elsewhere, took 32 s at tt against 20 s, since every
+     breakpoint cuts the step further. Dropped. ``read_blank_margin`` at a 0.2 ns maximum step saved 9 %
+     (16.4 against 18.0 s). Not taken, for a saving that small.
+   * The column bench does not follow its maximum step: at ss_cold it took 915 CPU s at 0.2 ns and 899 s at
+     0.3 ns, with 96 bits and 32 leaky flags read at all five corners at 0.3 ns; at 0.4 ns it stopped at
+     ss_cold at 4.0 us. ``xtrtol`` at 15 in place of 7 read every bit at all five corners in about 906 s a
+     corner, no saving we could measure on a shared machine. Both were dropped, and the bench keeps the
+     settings that have run at every corner.
+   * ``trtol`` at 15 instead of 7 in ``read_cells`` took a run at ff_hot from 28.1 to 23.0 CPU s and moved no
+     differential by 0.01 mV. Every one of the 305 ``read_cells`` runs that the rows name and the 65 of
+     ``read_blank_margin`` ran with it, with every row met, so ``read_cells``, ``read_blank_margin``,
+     ``strong_cell``, ``trip`` and the model bench's two bisections take it. The runs are deterministic for a
+     given seed, so a clean-clone run repeats them.
+
    The next whole CI run, with the fault moved, took 163.1 CPU minutes: ``read_cells`` 18.1 s a run and the
    column bench 591 s a corner, so the machine's speed moved the total more than the attempts did. The
    budget stands in the pending list.

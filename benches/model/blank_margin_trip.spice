@@ -2,7 +2,7 @@
 * The row 0 read harness is included ahead of this file by the model bench.
 
 .control
-option abstol=1e-10 vntol=1e-5 chgtol=1e-13
+option abstol=1e-10 vntol=1e-5 chgtol=1e-13 trtol=15
 save v(vdd) v(rd) v(dout) v(xcolumn.sae) v(xcolumn.xsense.tail)
 alterparam range = 2
 

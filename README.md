@@ -5,7 +5,9 @@ optical-link transceiver loads its laser-driver and equalizer trim from it at po
 as a current and compared with a replica of its own read path in which an rppd leg stands in for the fuse,
 so the decision is a resistance comparison that holds over supply, temperature and transistor corner. A
 pin selects the normal range (a leg of about 95 kOhm, for boot loading) or the margin range (about
-10 kOhm, which exposes weakly programmed bits). The VPP path follows Circuit D of "ESD Avoiding Circuits
+10 kOhm, which exposes weakly programmed bits), and a second pin selects the blank-margin range (about
+350 kOhm, made by a 3 to 1 ratio of the bitline loads on the normal leg), which exposes blanks that an ESD
+event or a program disturb has partly broken down. The VPP path follows Circuit D of "ESD Avoiding Circuits
 for Solving OTP Memory Falsely Programmed Issues" (Section III): a gate-driven clamp whose RC trigger
 also shuts the VPP switch and the access gates, so a fast edge on VPP never reaches the cells while a
 program ramp of 20 us or more passes.
@@ -200,6 +202,7 @@ is unchanged.
 | row0 to row15 | in | vdd | one-hot row select |
 | rd | in | vdd | read strobe, a rising edge starts a read |
 | margin | in | vdd | 1 selects the margin range |
+| blank_margin | in | vdd | 1 selects the blank-margin range, whatever `margin` is |
 | pgm, prog | in | vdd | program mode, and the program pulse (access gate on, bl grounded) |
 | dout | out | vdd | latched read data, 1 = programmed |
 | wlp0 to wlp15, fa0 to fa15 | analog | | fuse terminals, for the bench anti-fuse model |

@@ -201,8 +201,102 @@ closed 2.3 to 4.2 ns after ``dout`` had switched, and a deselected ``wlp`` fell 
 
    Four reads of the ``read_cells`` bench at ss_cold (30 kOhm and blank in the normal range, then 5 kOhm
    and 30 kOhm in the margin range). The bench reads every 50 ns with ``rd`` high for 25 ns and each row
-   set 15 ns ahead, faster than the sequencer. Drawn by ``doc/plots.py`` from a rerun of the clean-clone
-   CI run's own deck, from the previous landing, with three blocks drawn.
+   set 15 ns ahead, faster than the sequencer. Drawn by ``doc/plots.py`` from a rerun of the own deck of
+   the clean-clone CI run of commit aa55aaf, seven drawn cells extracted.
+
+Blank-margin range
+------------------
+
+A blank cell that an ESD event or a program disturb has partly broken down still reads 0 in the normal
+range until it falls below about 95 kOhm, and it can drift there in the field. The blank-margin range
+(``blank_margin`` high) trips near 350 kOhm, so such a cell reads 1 there long before, and the sequencer
+flags it in ``leaky_bits``. The range selects the normal leg and changes only the bitline loads: six equal
+unit NMOS loads sit on each bitline, two of ``bl``'s are on against all six of ``rbl``'s, and the main load
+pair is off. The decision falls where V(bl) = V(rbl), where both arrays sit at the same voltage, so the
+ratio is that of the unit counts and the trip follows the rppd leg over corners. The ratio is 3 rather than
+3.5, because at the strobe the latch lifts both bitlines by about 0.1 V and ``rbl``, at a third of
+``bl``'s impedance, recovers first, which moves the trip about 30 % above the DC ratio's.
+
+The ``bl`` load is about 21 kOhm at tt on about 100 fF, so the read timer switches in a second strobe
+capacitor in this range, and ``sae`` comes 18 to 27.5 ns after ``rd`` rather than about 8.6 ns. The
+sequencer's third pass holds ``rd`` high for 80 ns and samples ``dout`` 70 ns after ``rd`` rises, one read
+every 200 ns.
+
+.. list-table:: Blank-margin rows, clean-clone CI run of commit aa55aaf, seven drawn cells extracted
+   :header-rows: 1
+   :widths: 34 14 10 10 10 11 11
+
+   * - Row (project's own)
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - trip_blank_margin (kOhm)
+     - 250 to 600
+     - 327.1
+     - 370.8
+     - 274.1
+     - 300.7
+     - 343.9
+   * - access_time_blank_margin (ns)
+     - at most 40
+     - 23.4
+     - 29.4
+     - 19.2
+     - 25.4
+     - 22.7
+   * - strong_cell_reads (1 kOhm cell, then a normal-range blank)
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+   * - leaky_correct, column bench (flags)
+     - 32
+     - 32
+     - 32
+     - 32
+     - 32
+     - 32
+   * - model_blank_margin_trip (%)
+     - at most 10
+     - 0.66
+     - 0.74
+     - 0.47
+     - 0.80
+     - 1.23
+
+The mismatch row misread_blank_margin reads a 200 kOhm cell and then a 1 uA blank, 30 fixed-seed samples at
+fs_hot and sf_cold and 1.08 V, the worst corners of the blank and of the cell. None of the 60 runs misread.
+The differential ``V(bl) - V(rbl)`` 0.5 ns before ``sae`` was:
+
+.. list-table:: Differentials of misread_blank_margin (mV), same run
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - 200 kOhm, mean
+     - 200 kOhm, least
+     - Blank, mean
+     - Blank, nearest zero
+   * - fs_hot
+     - +52.3
+     - +50.8
+     - -67.7
+     - -66.7
+   * - sf_cold
+     - +17.1
+     - +16.1
+     - -50.5
+     - -49.8
+
+The 200 kOhm cell's differential at sf_cold lies under the +25 mV of "OTP column architecture" (section
+"Blank-margin range"). The latch's kickback shifts this range's decision by 9.0 to 10.5 mV toward 1 (the
+model bench's blank-margin offsets at the five corners), so at sf_cold the least 200 kOhm cell is read with
+about 26 mV to spare and the blank nearest zero with about 40 mV.
 
 Results
 -------
@@ -246,8 +340,10 @@ The corners of every row below are these:
 
 Every figure of the next table comes from the clean-clone CI run of commit 9091cb1, simulated with the seven
 drawn cells extracted and the five small logic cells as schematics. Mismatch rows give the worst of 30
-fixed-seed samples a corner. Rows marked "own" are the project's, and stretch rows gate nothing. Later
-commits change documents only.
+fixed-seed samples a corner. Rows marked "own" are the project's, and stretch rows gate nothing. The
+clean-clone CI run of commit aa55aaf, which adds the blank-margin range, gives every figure of the table
+within 1 %, apart from bl_diff_sigma (0.26 against 0.24 mV), which puts the goal at 30.86 mV (30.98 mV);
+the access times there are up to 0.08 ns longer and the read current is 27.37 uA.
 
 .. list-table:: Column rows, clean-clone CI run, seven drawn cells extracted
    :header-rows: 1
@@ -570,7 +666,7 @@ The model's normal trip follows the DC levels and stays near the leg, while the 
 
 The sequencer is judged once, by its own benches and flow:
 
-.. list-table:: Sequencer rows, clean-clone CI run
+.. list-table:: Sequencer rows, clean-clone CI run of commit aa55aaf
    :header-rows: 1
    :widths: 40 16 14 30
 
@@ -578,31 +674,60 @@ The sequencer is judged once, by its own benches and flow:
      - Limit
      - Figure
      - Source
-   * - sequencer_bench, failed checks of 12,431
+   * - sequencer_bench, failed checks of 39,295
      - 0
      - 0
      - RTL around the model at tt, Icarus
-   * - sequencer_reset, unknown output bits of 104
+   * - sequencer_reset, unknown output bits of 138
      - 0
      - 0
      - RTL, Icarus
    * - sequencer_route, violations after detailed routing
      - 0
      - 0
-     - stock OpenROAD flow, 417 cells, core 15,154 um2
+     - stock OpenROAD flow, 573 cells, core 21,029 um2
    * - sequencer_setup, slow and fast Liberty, 5 % derate (ns)
      - at least 0
-     - 13.57 (slow)
+     - 5.29 (slow; the falling-edge sample of the third pass)
      - stock OpenROAD flow
    * - sequencer_hold, slow and fast Liberty, 5 % derate (ns)
      - at least 0
-     - 0.103 (fast)
+     - 0.0998 (fast)
      - stock OpenROAD flow
 
 The sequencer waits for ``ready`` and then 200 clocks (4 us at 50 MHz), reads rows 0 to 15 in the normal
-range and again in the margin range, and raises ``done``. ``data`` is the normal-range word and
-``weak_bits`` flags every bit whose margin read differs. If ``ready`` drops before ``done``, the boot starts
-again with the full wait.
+range, again in the margin range and a third time in the blank-margin range, and raises ``done``. ``data``
+is the normal-range word, ``weak_bits`` flags every bit whose margin read differs and ``leaky_bits`` every
+bit whose blank-margin read differs. If ``ready`` drops before ``done``, the boot starts again with the
+full wait. The normal and margin passes take 1.6 us each (a read every 100 ns) and the blank-margin pass
+3.2 us, so the third pass adds 3.2 us to a boot.
+
+.. list-table:: One read of the blank-margin pass (200 ns, ten clocks at 50 MHz)
+   :header-rows: 1
+   :widths: 18 24 58
+
+   * - Time (ns)
+     - Clock edge
+     - Action
+   * - 0
+     - rising
+     - the row is set, 20 ns before ``rd``
+   * - 20
+     - rising
+     - ``rd`` rises
+   * - 90
+     - falling
+     - ``dout`` is sampled, 70 ns after ``rd`` rose
+   * - 100
+     - rising
+     - ``rd`` falls after 80 ns, and the leaky bit is written
+   * - 120
+     - rising
+     - the row is cleared
+
+``blank_margin`` rises and ``margin`` falls at the end of the margin pass, 40 ns before the first
+blank-margin ``rd``, and ``margin`` stays low through the third pass. The sample on the falling edge is the
+one path of the sequencer with half a clock period; the stock flow times it at both corners.
 
 The drawn blocks also have configurations of their own, each with DRC (no violation), LVS (a match) and
 rows on the extracted block alone. The precharge adds ss_hot (ss, 1.08 V, 105 C, resistors and capacitors
@@ -687,22 +812,22 @@ wcs), a crossing where it once failed.
    :width: 100%
 
    Trip points against corner with the row limits and the stretch band, drawn by ``doc/plots.py`` from
-   the values of the clean-clone CI run (from the previous landing, with three blocks drawn).
+   the values of the clean-clone CI run of commit aa55aaf (seven drawn cells extracted).
 
 .. figure:: images/pulse.png
    :width: 100%
 
    The 100 ns pulse of 3.3 V through 1.5 kOhm on VPP with the chip unpowered, at the case with the
-   largest cell current (ss_cold, vdd held at 0.7 V). The clamp holds the pad near 0.9 V. Drawn by
-   ``doc/plots.py`` from a rerun of the clean-clone CI run's own deck, from the previous landing, with three
-   blocks drawn.
+   largest cell current (tt, vdd held at 0.7 V: 0.112 uA). The clamp holds the pad near 0.86 V after a
+   peak of 1.09 V. Drawn by ``doc/plots.py`` from a rerun of the own deck of the clean-clone CI run of
+   commit aa55aaf, seven drawn cells extracted.
 
 .. figure:: images/program_ramp.png
    :width: 100%
 
-   Program mode at fs_hot, the corner of the largest drop: the 20 us ramp, the drop from the pad to
-   ``vpp_col`` and the 4 mA bench load. Drawn by ``doc/plots.py`` from a rerun of the clean-clone CI
-   run's own deck, from the previous landing, with three blocks drawn.
+   Program mode at fs_hot, the corner of the largest drop (88.0 mV, P4 22.0 Ohm): the 20 us ramp, the drop
+   from the pad to ``vpp_col`` and the 4 mA bench load. Drawn by ``doc/plots.py`` from a rerun of the own
+   deck of the clean-clone CI run of commit aa55aaf, seven drawn cells extracted.
 
 Area
 ----
@@ -742,9 +867,9 @@ the routing between cells are not counted.
      - drawn (350 um P4 under the 2.4 pF decoupling)
    * - reference
      - 1
-     - 992.8
-     - 992.8
-     - drawn
+     - 1152
+     - 1152
+     - drawn (with the twelve blank-margin unit loads)
    * - sense_amp
      - 1
      - 317.7
@@ -767,9 +892,9 @@ the routing between cells are not counted.
      - estimate
    * - read_timer
      - 1
-     - 1907
-     - 1907
-     - estimate
+     - 3005
+     - 3005
+     - estimate (with the blank-margin strobe cmim)
    * - row_gate
      - 16
      - 33.5
@@ -782,14 +907,14 @@ the routing between cells are not counted.
      - estimate
    * - reference_select
      - 1
-     - 91.8
-     - 91.8
+     - 153.5
+     - 153.5
      - estimate
    * - column
      -
      -
-     - 15057
-     - 9706 drawn, 5350 estimated
+     - 16376
+     - 9866 drawn, 6510 estimated
 
 The 16 rows share one drawn shifter and one drawn cell. With 18 copies the shifter is the largest item
 of the column, and its layout leaves space free above the vdd-domain inverter, so a tighter shifter is
@@ -798,7 +923,7 @@ the first place to save area.
 Unmet rows
 ----------
 
-The rows below are not met in the clean-clone CI run. A stretch row gates
+The rows below are not met in the clean-clone CI runs named. A stretch row gates
 nothing, and the CPU budgets are the project's.
 
 .. list-table::
@@ -814,18 +939,20 @@ nothing, and the CPU budgets are the project's.
        commit 9091cb1. The rppd sheet spread and its temperature coefficient span a ratio of 1.26,
        wider than the 1.22 that the window allows, so no untrimmed leg meets both ends.
    * - ci_cpu, budget
-     - 150 CPU minutes for the whole CI run
-     - 163.1 CPU minutes in the clean-clone CI run (best 158.7), 21.8 minutes on 8 cores. A looser
-       ``reltol`` or ``trtol`` and a larger step stopped runs, and closer reads saved no CPU ("Design
-       notes", section "Logic and benches").
+     - 150 CPU minutes for the whole CI run, never more than 190
+     - 259.0 CPU minutes in the clean-clone CI run of commit aa55aaf, 36.3 minutes on 8 cores, over the cap;
+       before the blank-margin range 197.7 (163.7 on an idle machine). On a two-core machine this would pass
+       the 120 minutes that a landing allows. The attempts are in "Design notes", section "Logic and
+       benches", and ``doc/records/ci_time.txt``.
    * - column_cpu, budget
      - 6 CPU minutes a corner
-     - 591 s a corner in the clean-clone CI run (best 477 s at tt and 511 s at ss_cold). A larger time step
-       or a shorter wait after ``ready`` fails at ss_cold ("Design notes", section "Logic and benches").
+     - 1033 s a corner in the clean-clone CI run of commit aa55aaf, with the third pass (661 s before it). A
+       larger maximum step, ``xtrtol`` at 15 and a shorter wait after ``ready`` saved nothing or failed at
+       ss_cold.
    * - read_cells_cpu, budget
      - 12 CPU s a run
-     - 18.1 s a run in the clean-clone CI run (best about 15 s); every setting that saved more made some
-       mismatch runs stop
+     - 21.4 s a run in the clean-clone CI run of commit aa55aaf; every setting that saved more made some
+       mismatch runs stop, and ``trtol`` at 15 saved 18 % on one run but not across the whole run
 
 Two budgets of "OTP column architecture" (section "Budgets"), which are not rows, are missed as well.
 The latch's random offset sigma is 3.14 mV against 3 mV at tt with 100 samples on the extracted sense

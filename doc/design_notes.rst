@@ -436,7 +436,9 @@ Other attempts at the CI's CPU time
      differential by 0.01 mV. Every one of the 305 ``read_cells`` runs that the rows name and the 65 of
      ``read_blank_margin`` ran with it, with every row met, so ``read_cells``, ``read_blank_margin``,
      ``strong_cell``, ``trip`` and the model bench's two bisections take it. The runs are deterministic for a
-     given seed, so a clean-clone run repeats them.
+     given seed, so a clean-clone run repeats them. Across the whole clean-clone CI run of commit aa55aaf,
+     though, a ``read_cells`` run took 21.4 s against 21.6 s in the CI of 9091cb1, so the saving did not show
+     there, and that run took 259.0 CPU minutes, over the cap (``doc/records/ci_time.txt``).
 
    The next whole CI run, with the fault moved, took 163.1 CPU minutes: ``read_cells`` 18.1 s a run and the
    column bench 591 s a corner, so the machine's speed moved the total more than the attempts did. The

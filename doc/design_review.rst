@@ -34,8 +34,10 @@ Serious findings
        ``en_hv`` and the cells carry 10 to 20 uA.
      - The enable shifter is supplied from ``trig_b``; the overrides are driven by ``trig_fast``; the trigger
        cmim is more than 20 times its load.
-     - Bench ``pulse`` at VDD 0, 0.33 and 0.7 V (row pulse_cell_current): 0.030, 0.029 and 0.079 uA;
-       peak ``en_hv`` 0.155, 0.155 and 0.121 V; peak vpp_col 0.047, 0.047 and 0.040 V.
+     - Bench ``pulse`` at VDD 0, 0.33 and 0.7 V (row pulse_cell_current), clean-clone CI run of commit
+       aa55aaf with the seven drawn cells extracted: 0.042, 0.042 and 0.112 uA at tt, the largest of the
+       five corners at 0.7 V; peak ``en_hv`` 0.132, 0.132 and 0.120 V; peak vpp_col 0.063, 0.063 and
+       0.055 V.
    * - L2
      - A fast power-up with VPP tied to VDD fires the trigger for 1.4 to 1.9 us and the first boot read
        returns garbage.
@@ -195,3 +197,95 @@ cases of its own and a 30-sample trip spread. Its findings and where they now st
      - It now says that the mirrored routine moves both second-row stubs, so each drain collects half of
        its current (two of four fingers) from the other input.
      - The patch's first lines; the fault still fails the sense amplifier's LVS in CI.
+
+Review of the blank-margin range plan
+-------------------------------------
+
+The plan of the third read range was reviewed by hand and with small decks before it was built, and was
+changed as each fix says. Figures are from ``signoff sim`` runs of the commit that adds the range, with the
+seven drawn cells extracted and the five logic cells as schematics, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by, and figure
+   * - P1
+     - A separate 350 kOhm rppd leg carries about 66 fF, so its RC of 21 to 25 ns is far from settled at the
+       strobe, and the trip would land near 630 to 750 kOhm.
+     - The range is a ratio of the bitline loads on the normal leg: six equal unit loads on each bitline,
+       two of ``bl``'s on against all six of ``rbl``'s, drawn interdigitated in the reference
+       (B I A B I B B I B A I B). The ratio is 3 rather than the plan's 3.5, because the latch's kickback
+       into the unequal impedances moves the trip about 30 % above the DC ratio's ("Design notes", section
+       "Blank-margin range").
+     - Row trip_blank_margin (250 to 600 kOhm): 327.1 (tt), 370.8 (ss_cold), 274.1 (ff_hot), 300.7
+       (sf_cold) and 343.9 kOhm (fs_hot). The reference's own row blank_load_ratio: 2.9997, 3.000 and 2.967
+       at tt, ss_cold and ff_hot. Row model_blank_margin_trip: 0.66, 0.74, 0.47, 0.80 and 1.23 %.
+   * - P2
+     - The bitline is about 100 fF, so a load of 20 to 38 kOhm settles in 1.9 to 3.7 ns, and an 8 ns strobe
+       reads a 1 uA blank at -7.7 mV instead of its settled -60 mV at fs_hot.
+     - In this range a second cmim joins the read timer's strobe delay, its bottom plate switched to vss, so
+       ``sae`` comes 18 to 27.5 ns after ``rd``. The sequencer's third pass holds ``rd`` for 80 ns and samples
+       ``dout`` 70 ns after it rises, one read every 200 ns.
+     - Rows misread_blank_margin (30 samples at fs_hot and sf_cold, 1.08 V: 0 misreads in 60 runs) and
+       access_time_blank_margin (at most 40 ns: 19.2 to 29.4 ns over the five corners).
+   * - P3
+     - The range had no CPU estimate, and strong-cell reads inside ``read_cells`` alone would have added
+       about 46 CPU minutes.
+     - The strong cell is read in a deck of its own, nominally at every corner, and the mismatch bench has two
+       reads at the two worst corners. The read benches, ``trip`` and the model bench's bisections take
+       ``trtol`` 15, which every one of their runs was shown to pass.
+     - Row strong_cell_reads (a 1 kOhm cell in this range, then a blank in the normal range): 2 of 2 at
+       every corner. The CPU time of the whole clean-clone ``.ci/run`` is in ``doc/records/ci_time.txt``.
+   * - P4
+     - A leaky cell in the column bench's patterns would change the locked read rows' test case.
+     - The two patterns stay; the column bench reads a third pass and checks its 32 leaky flags, all
+       expected 0. The 200 kOhm case is in the mismatch bench.
+     - Row leaky_correct: 32 of 32 at every corner; read_tt and read_corners still read 96 bits.
+   * - P5
+     - A third replica would have left ``rbl`` with 17 access drains against 16 on ``bl``.
+     - Void: the range adds no replica, and ``bl``'s four idle unit loads give both bitlines the same six
+       unit drains.
+     - The reference's LVS; extracted wiring of the reference's bitlines 10.26 fF (``bl``) and 10.49 fF
+       (``rbl``).
+
+Review of the drawn VPP path and cells
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by, and figure
+   * - V1
+     - A word line that never fell printed exactly the 100 ns limit for row 1, and a slow release under
+       mismatch was hidden.
+     - A missing fall counts as 1 us; the row also runs on the 30 samples at ss_cold and 1.08 V that the
+       misread rows simulate.
+     - Rows word_line_release (70.2 ns at ss_cold, the worst of five corners) and word_line_release_mismatch
+       (79.6 ns, sample 18, the slowest of 30). Sample 13 at ss_cold and 1.0 V, rerun once outside CI, prints
+       900 ns (``doc/records/word_line_release_low_supply.txt``).
+   * - V2
+     - The cell's own row, at a 30 kOhm fuse, passed with either device drawn at half its width.
+     - A row at a 1 kOhm fuse with ``wlb`` at 2.04 V, its level at sense time in the column at ss_cold, with a
+       limit of 3.8 kOhm.
+     - Row strong_cell_path of the bitcell's configuration: 2.87, 3.14 and 3.29 kOhm at tt, ss_cold and
+       ff_hot. Half-width variants, run once outside CI on the schematic: 4.15 kOhm or more (access) and
+       5.41 kOhm or more (blocking) at every corner (``doc/records/bitcell_half_width.txt``).
+   * - V3
+     - The pulse figures of the documents were not made by the landing that they describe.
+     - The pulse and program-ramp plots and their captions, and row L1 above, come from the clean-clone CI
+       run that the README names.
+     - ``make plots`` on that run's output; the captions name the run.
+   * - V4
+     - Toggling ``en`` in program mode with VPP at 3.3 V pulls ``trig_b`` down, and no bench covered it.
+     - A bench of its own (``enable_toggle``) toggles ``en`` twice with VPP at 3.3 V and ``pgm`` high, and a row
+       holds the clamp's gate at most 0.3 V, where the clamp draws 4.5 uA at ff_hot.
+     - Row clamp_off_enable_toggle: 0.012, 0.0005, 0.135, 0.001 and 0.064 V at tt, ss_cold, ff_hot, sf_cold
+       and fs_hot; ``trig_b`` dips by at most 0.98 V (ff_hot).

@@ -18,7 +18,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 IMAGES = Path(__file__).resolve().parent / "images"
-DRAWN = ("sense_amp", "precharge", "reference")
+DRAWN = ("sense_amp", "precharge", "reference", "vpp_clamp", "vpp_switch", "wl_shifter", "bitcell")
 WIDTH_INCHES = 8.0
 DPI = 100
 STYLE = {
@@ -65,7 +65,7 @@ def netlist_kind(folder):
     text = (folder / "cells.spice").read_text()
     extracted = [block for block in DRAWN if re.search(rf"(?m)^\* {block}, extracted\b", text)]
     if len(extracted) == len(DRAWN):
-        return "schematic with the three drawn blocks (sense_amp, precharge, reference) extracted"
+        return f"the {len(DRAWN)} drawn cells extracted, the logic cells as schematics"
     if extracted:
         return f"schematic with {', '.join(extracted)} extracted, the other drawn blocks as schematics"
     return "schematic, no block extracted"

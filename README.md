@@ -44,40 +44,49 @@ parameters come from block simulations at the corner being judged. The datasheet
 
 ## Results
 
-The figures below come from the whole CI run on a clean clone of commit 9091cb1 (`make test`, which runs
+The figures below come from the whole CI run on a clean clone of commit aa55aaf (`make test`, which runs
 every row at every corner it names, with the mismatch samples), in which all eight configurations ended
 `SIGNOFF PASS`. In the column's benches the seven drawn cells are their extracted layouts (Magic,
 capacitance only, fingers merged by `make merged`) and the five small logic cells are schematics; signoff
 labels such rows "on the schematic", because not every cell is drawn. The drawn cells' own rows are
-extracted throughout. The benches and configurations are those of 9091cb1; later commits change documents, records and the
-pending list. That run took 197.7 CPU minutes, over the project's cap of 190 (`doc/records/ci_time.txt`).
+extracted throughout. Later commits change documents, records and the pending list. That run took
+259.0 CPU minutes, over the project's cap of 190 (`doc/records/ci_time.txt`).
 
 | Row or budget | Limit | tt | Worst of the five corners |
 |---|---|---|---|
 | read_tt / read_corners: bits correct, two patterns, both ranges | 96 | 96 | 96 at every corner |
 | misread_normal, misread_margin (30 samples, five corners, 1.08 V) | 0 | 0 | 0 in all 300 runs; no run failed |
 | misread_low_supply, stretch (30 samples, five corners, 1.0 V) | 0 | 0 | 0 in all 150 runs |
-| bl_diff_mean at ss_cold (mV); goal mean minus 5 sigma | above 0 | | mean 32.20, sigma 0.24, goal 30.98 |
-| access_time (ns) | at most 20 | 10.02 | 13.24 (ss_cold) |
+| bl_diff_mean at ss_cold (mV); goal mean minus 5 sigma | above 0 | | mean 32.16, sigma 0.26, goal 30.86 |
+| access_time (ns) | at most 20 | 10.09 | 13.32 (ss_cold) |
 | trip_margin (kOhm) | 8 to 13 | 10.59 | 9.35 (sf_cold), 11.86 (fs_hot) |
 | trip_normal (kOhm) | 60 to 150 | 88.8 | 77.3 (sf_cold), 100.6 (fs_hot) |
 | pulse_cell_current (uA), VDD 0 / 0.33 / 0.7 V | below 1 | 0.042 / 0.042 / 0.112 | 0.112 at 0.7 V (tt) |
 | program_drop (mV) at 4 mA | below 150 | 68.4 | 88.0 (fs_hot); about 93 with P4's wiring, estimated by hand |
 | program_switch_current (uA) | at most 500 | 0.137 | 0.179 (ff_hot); about 0.1 of each is the bench's node shunts |
-| read_current (uA), one read every 100 ns | at most 80 | 27.5 | tt only |
+| read_current (uA), one read every 100 ns | at most 80 | 27.4 | tt only |
 | trip_margin_narrow, stretch (kOhm) | 9 to 11 | 10.59 | missed: 11.51 (ss_cold), 11.86 (fs_hot) |
-| read_window_after_latch (ns), project's own | at least 1 | 2.97 | 2.32 (ff_hot) |
+| read_window_after_latch (ns), project's own | at least 1 | 2.93 | 2.32 (ff_hot) |
 | word_line_release (ns), project's own | at most 100 | 39.3 | 70.2 (ss_cold) |
+| word_line_release_mismatch (ns), 30 samples at ss_cold, 1.08 V, own | at most 100 | | 79.6 (sample 18) |
 | cell_current_monotonic, project's own | 1 | 1 | 1 at every corner |
 | model_margin_trip: model's margin trip against the transistors' (%) | at most 10 | 0.56 | 1.46 (sf_cold) |
 | model_margin_window, project's own: the model's margin trip (kOhm) | 8 to 13 | 10.58 | 9.46 (sf_cold), 11.77 (fs_hot) |
-| sequencer_bench: failed checks of `sequencer_tb` (12,431 checks) | 0 | 0 | runs once |
-| sequencer_reset: unknown output bits after reset (104 checked) | 0 | 0 | runs once |
+| trip_blank_margin (kOhm), own | 250 to 600 | 327.1 | 274.1 (ff_hot), 370.8 (ss_cold) |
+| misread_blank_margin (30 samples at fs_hot and sf_cold, 1.08 V), own | 0 | | 0 in all 60 runs |
+| access_time_blank_margin (ns), own | at most 40 | 23.4 | 29.4 (ss_cold) |
+| strong_cell_reads: a 1 kOhm cell in this range, then a normal-range blank, own | 2 | 2 | 2 at every corner |
+| leaky_correct: the column bench's 32 leaky flags, own | 32 | 32 | 32 at every corner |
+| model_blank_margin_trip (%), own | at most 10 | 0.66 | 1.23 (fs_hot) |
+| clamp_off_enable_toggle: clamp gate with en toggled in program mode (V), own | at most 0.3 | 0.012 | 0.135 (ff_hot) |
+| sequencer_bench: failed checks of `sequencer_tb` (39,295 checks) | 0 | 0 | runs once |
+| sequencer_reset: unknown output bits after reset (138 checked) | 0 | 0 | runs once |
 | sequencer_route: violations after detailed routing | 0 | 0 | runs once |
-| sequencer_setup / sequencer_hold (ns), slow and fast Liberty, 5 % derate | at least 0 | 13.57 / 0.103 | runs once |
+| sequencer_setup / sequencer_hold (ns), slow and fast Liberty, 5 % derate | at least 0 | 5.29 / 0.0998 | runs once |
 
 The drawn cells' own configurations run at tt, ss_cold and ff_hot, and some at a corner of their own
-(precharge ss_hot, VPP switch fs_hot, word-line shifter sf_cold), on their extracted netlists:
+(precharge ss_hot, VPP switch fs_hot, word-line shifter sf_cold), on their extracted netlists (clean-clone
+CI run of commit aa55aaf):
 
 | Cell | Area (um2) | Wiring (fF) | Row | Limit | Figures |
 |---|---|---|---|---|---|
@@ -85,19 +94,21 @@ The drawn cells' own configurations run at tt, ss_cold and ff_hot, and some at a
 | | | | sense_offset_mean, 30 samples (mV) | -5 to 5 | -0.17 (ss_cold) |
 | precharge | 117.7 | 10.6 | release_residue (mV) | at most 5 | 4.54 (ss_hot) |
 | | | | release_imbalance / program_hold (mV) | 1 / 50 | 0.030 / 23.6 (ss_hot) |
-| reference | 992.8 | 60.7 | normal_leg_match, margin_leg_match (%) | -3 to 3 | below 0.001 |
+| reference | 1152.2 | 77.8 | normal_leg_match, margin_leg_match (%) | -3 to 3 | below 0.001 |
 | | | | margin_leg / normal_leg, own (kOhm) | 8 to 13 / 60 to 150 | 9.64 to 11.48 / 85.4 to 101.7 |
 | | | | normal_leg_drawn / margin_leg_drawn at tt, own (kOhm) | 91.5 to 95.3 / 10.33 to 10.76 | 93.39 / 10.55 |
+| | | | blank_load_ratio, own: bl's blank-margin load over rbl's | 2.94 to 3.06 | 2.967 (ff_hot) to 3.000 |
 | vpp_clamp | 3110 | 120.7 | trigger_time_constant (us) | 0.8 to 1.3 | 1.027 / 1.224 / 0.852 (tt / ss_cold / ff_hot) |
 | vpp_switch | 1807 | 178.1 | p4_resistance at 4 mA (Ohm) | at most 30 | 17.1 (tt) to 21.99 (fs_hot) |
 | wl_shifter | 174.1 | 13.3 | deselect_time in read mode (ns) | at most 95 | 68.6 (ss_cold) |
 | bitcell | 14.2 | 2.2 | cell_path at 30 kOhm, wlb boosted (kOhm) | at most 5 | 1.43 to 1.55 |
+| | | | strong_cell_path at 1 kOhm, wlb at 2.04 V, own (kOhm) | at most 3.8 | 2.86 to 3.29 |
 
 Wiring capacitance of the nets that matter, from `signoff extract`: `trig_b` 17.5 fF and the clamp gate
 29.6 fF in the clamp (45 fF more sit on the trigger resistor's body); `vpp` 112.5, `vpp_col` 99.8 and `pg`
 51.2 fF in the switch; `x` 5.68, `y` 1.16 and `out` 4.19 fF in the shifter; `bl` 0.94 fF in the cell; in the
-sense amplifier `bl` 6.38, `rbl` 6.33, `x_bl` 5.53 and `x_rbl` 5.48 fF. The column's area is 15,057 um2, of
-which 9,706 um2 is drawn and 5,350 um2 is the estimate of the five undrawn cells (`make area`, datasheet
+sense amplifier `bl` 6.38, `rbl` 6.33, `x_bl` 5.53 and `x_rbl` 5.48 fF. The column's area is 16,376 um2, of
+which 9,866 um2 is drawn and 6,510 um2 is the estimate of the five undrawn cells (`make area`, datasheet
 section "Area"). The crossings of the specified ranges, the trip spread under mismatch and the offset's
 causes are recorded outside CI in `doc/records/crossings.txt`, `trip_spread.txt` and `offset_causes.txt`.
 The pictures are made by `make plots`:
@@ -112,45 +123,52 @@ The pictures are made by `make plots`:
 
 The rows that are not met are listed in `signoff/pending`, which `make test` prints: three CPU budgets of
 the project (the whole CI run against 150 CPU minutes, the column bench and a `read_cells` run), each with
-its attempts recorded in `doc/design_notes.rst`, and one tool item on what LVS compares of a resistor.
+its attempts recorded in `doc/design_notes.rst`, and one tool item on what LVS compares of a resistor. The
+whole CI run is over the cap of 190 CPU minutes as well (259.0), so on a two-core machine it would run
+past the 120 minutes that a landing allows.
 
 ## Model and sequencer
 
 The real-number model (`model/otp_column_model.sv`) reads a bit as its equations say. A programmed cell
 carries I = V_drive / (R_path + R_fuse) and a blank one its leakage, 1 uA tanh(V / 0.1 V). Each bitline sits
-at its current times the load, and the latch gives 1 when V(bl) - V(rbl) exceeds its offset. The drive,
-path and load of each range come from the cell path with its word-line shifter, the reference current from
-the reference alone, and the offset from a sweep of the sense amplifier's input, all simulated at the
-corner being judged by the model bench (`benches/model/`). The model finds its trips by bisection on the
-fuse resistance, and the bench compares the margin trip with a bisection on the whole column. The figures
-below come from the model bench in the clean-clone CI run of commit 9091cb1 (the model, and the
-transistors with the seven drawn cells extracted):
+at its current times its load, and the latch gives 1 when V(bl) - V(rbl) exceeds its offset. In the
+blank-margin range the bitline loads differ, so V(bl) - V(rbl) = R_bl (I_cell - I_ref / k), with k the ratio
+of the two loads. The drive, path and load of each range come from the cell path with its word-line
+shifter, the reference current and the rbl load from the reference alone, and the offset from a sweep of the
+sense amplifier's input, all simulated at the corner being judged by the model bench (`benches/model/`).
+The blank-margin offset is taken on the real bitline blocks, because the latch's kickback into the
+unequal loads is part of it. The model finds its trips by bisection on the fuse resistance, and the bench
+compares the margin and blank-margin trips with bisections on the whole column. The figures below come from
+the model bench in the clean-clone CI run of commit aa55aaf (the model, and the transistors with the seven
+drawn cells extracted):
 
-| Corner | Model margin trip (kOhm) | Transistors' margin trip (kOhm) | Error (%) | Model normal trip (kOhm) |
-|---|---|---|---|---|
-| tt | 10.581 | 10.522 | 0.56 | 94.54 |
-| ss_cold | 11.591 | 11.486 | 0.92 | 104.20 |
-| ff_hot | 9.654 | 9.640 | 0.15 | 86.08 |
-| sf_cold | 9.456 | 9.320 | 1.46 | 84.58 |
-| fs_hot | 11.774 | 11.826 | 0.44 | 105.28 |
+| Corner | Model margin trip (kOhm) | Transistors' (kOhm) | Error (%) | Model blank-margin trip (kOhm) | Transistors' (kOhm) | Error (%) | Model normal trip (kOhm) |
+|---|---|---|---|---|---|---|---|
+| tt | 10.581 | 10.522 | 0.56 | 324.92 | 327.08 | 0.66 | 94.54 |
+| ss_cold | 11.591 | 11.486 | 0.92 | 373.51 | 370.78 | 0.74 | 104.20 |
+| ff_hot | 9.654 | 9.640 | 0.15 | 282.70 | 281.38 | 0.47 | 86.08 |
+| sf_cold | 9.456 | 9.320 | 1.46 | 298.21 | 295.85 | 0.80 | 84.58 |
+| fs_hot | 11.774 | 11.826 | 0.44 | 348.13 | 343.90 | 1.23 | 105.28 |
 
 The boot sequencer (`rtl/otp_sequencer.sv`) is checked by `tb/sequencer_tb.sv` around the model, with the
 model's parameters at tt (`model/typical.params`, written by `make model-params`). Its cases are the column
-bench's two patterns, all zeros, all ones, both alternating words, a weak bit in each position, `ready`
-late, `ready` dropping during the wait and during the reads, reset during a read, and a second boot after
-`done`. `tb/sequencer_reset.sv` checks every output bit for X and Z during and after reset. `flow/run.sh`
+bench's two patterns, all zeros, all ones, both alternating words, a weak bit in each position, a leaky
+bit in each position, a bit that is both weak and leaky, `ready` late, `ready` dropping during the wait,
+during the reads and during the blank-margin pass, reset during a read of each pass, and a second boot
+after `done`. `tb/sequencer_reset.sv` checks every output bit for X and Z during and after reset. `flow/run.sh`
 takes the sequencer through the kit's stock OpenROAD flow on sg13g2_stdcell at 50 MHz, with the slow and
 fast Liberty corners and a 5 % derate, and reads its figures from the flow's reports.
 
-Six planted faults are run by CI. `enable_hold_removed` leaves the weak pull-up of the access-gate enable
-always on, in the switch's schematic and layout alike, and fails pulse_cell_current (2.97 uA at tt with
-vdd held at 0.7 V, run on a copy). `margin_leg_long` sizes the margin leg 30 % long in schematic and layout
-and moves the model's own margin trip to 13.76 kOhm at tt, outside model_margin_window. `dummy_access_on`
-puts a dummy cell's access gate on vdd and takes both trips to the top of their bisections (155.8 and
-13.79 kOhm), failing trip_normal. `margin_segment_long` draws the margin segments 30 % long in
-the layout only and fails the reference's margin_leg and margin_leg_drawn rows, `input_pair_drain_crossed`
+Six planted faults are run by CI; the figures under each come from the clean-clone CI run of commit
+aa55aaf. `enable_hold_removed` leaves the weak pull-up of the access-gate enable always on, in the switch's
+schematic and layout alike, and fails pulse_cell_current (3.00 uA at tt with vdd held at 0.7 V).
+`margin_leg_long` sizes the margin leg 30 % long in schematic and layout and moves the model's own margin
+trip to 13.76 kOhm at tt, outside model_margin_window. `dummy_access_on` puts a dummy cell's access gate on
+vdd and takes the trips to the top of their bisections (155.8 and 13.79 kOhm, and 853 kOhm in the
+blank-margin range), failing trip_normal. `margin_segment_long` draws the margin segments 30 % long in the
+layout only and fails the reference's margin_leg and margin_leg_drawn rows, `input_pair_drain_crossed`
 fails the sense amplifier's LVS, and `weak_bits_and` takes `weak_bits` as data AND the margin read, which
-`sequencer_tb` counts as 418 failed checks.
+`sequencer_tb` counts as 740 failed checks.
 
 ## Running it
 
@@ -207,7 +225,8 @@ is unchanged.
 | dout | out | vdd | latched read data, 1 = programmed |
 | wlp0 to wlp15, fa0 to fa15 | analog | | fuse terminals, for the bench anti-fuse model |
 
-The sequencer's weak-bit output is named `weak_bits`, because `weak` is a keyword of SystemVerilog.
+The sequencer's weak-bit output is named `weak_bits`, because `weak` is a keyword of SystemVerilog; its
+leaky-bit output is `leaky_bits`.
 
 ## Layout of the repository
 

@@ -376,19 +376,12 @@ module sequencer_tb;
     boot(odd_rows ? "-1-3-5-1-3-5-1-3" : "1-3-5-1-3-5-1-3-");
   endtask
 
-  task automatic weak_bit(input int position);
+  // One weak ("w") or leaky ("l") cell among programmed ones
+  task automatic odd_bit(input string kind, input int position);
     string cells;
-    case_name = $sformatf("weak_bit_%0d", position);
+    case_name = $sformatf("%s_bit_%0d", kind == "w" ? "weak" : "leaky", position);
     cells = "1351351351351351";
-    cells[position] = "w";
-    boot(cells);
-  endtask
-
-  task automatic leaky_bit(input int position);
-    string cells;
-    case_name = $sformatf("leaky_bit_%0d", position);
-    cells = "1351351351351351";
-    cells[position] = "l";
+    cells[position] = kind[0];
     boot(cells);
   endtask
 
@@ -561,8 +554,8 @@ module sequencer_tb;
     all_programmed();
     alternating(0);
     alternating(1);
-    for (int position = 0; position < ROWS; position++) weak_bit(position);
-    for (int position = 0; position < ROWS; position++) leaky_bit(position);
+    for (int position = 0; position < ROWS; position++) odd_bit("w", position);
+    for (int position = 0; position < ROWS; position++) odd_bit("l", position);
     weak_and_leaky();
     blank_sample_time();
     ready_drop();

@@ -49,7 +49,8 @@ every row at every corner it names, with the mismatch samples), in which all eig
 `SIGNOFF PASS`. In the column's benches the seven drawn cells are their extracted layouts (Magic,
 capacitance only, fingers merged by `make merged`) and the five small logic cells are schematics; signoff
 labels such rows "on the schematic", because not every cell is drawn. The drawn cells' own rows are
-extracted throughout. Later commits change documents, records and the pending list. That run took
+extracted throughout. Later commits change documents, records and the pending list, and merge two tasks of
+`sequencer_tb` into one, which keeps its 39,295 checks (none failed, and 740 under the planted fault). That run took
 259.0 CPU minutes, over the project's cap of 190 (`doc/records/ci_time.txt`).
 
 | Row or budget | Limit | tt | Worst of the five corners |

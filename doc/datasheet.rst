@@ -222,6 +222,35 @@ capacitor in this range, and ``sae`` comes 18 to 27.5 ns after ``rd`` rather tha
 sequencer's third pass holds ``rd`` high for 80 ns and samples ``dout`` 70 ns after ``rd`` rises, one read
 every 200 ns.
 
+.. list-table:: rd to sae (ns), clean-clone CI run of commit aa55aaf: normal range from read_cells, margin range from the model bench's transistor bisection, blank-margin range from read_blank_margin
+   :header-rows: 1
+   :widths: 22 15 15 16 16 16
+
+   * - Range
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - normal
+     - 8.58
+     - 11.26
+     - 6.98
+     - 9.49
+     - 8.26
+   * - margin
+     - 8.61
+     - 11.26
+     - 7.02
+     - 9.51
+     - 8.28
+   * - blank-margin
+     - 21.92
+     - 27.45
+     - 17.98
+     - 23.81
+     - 20.75
+
 .. list-table:: Blank-margin rows, clean-clone CI run of commit aa55aaf, seven drawn cells extracted
    :header-rows: 1
    :widths: 34 14 10 10 10 11 11

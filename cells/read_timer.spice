@@ -24,9 +24,10 @@ xdly_p dly_top read_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 xdly_r dly_top dly vss rppd w=0.5u l=90u b=0
 xdly_n dly read_b vss vss sg13_lv_nmos w=1u l=0.13u
 xdly_c dly vss cap_cmim w=12u l=12u
-* In the blank-margin range a second cmim joins dly, so that sae comes at least six bl time constants after
-* the access gate opens. Its bottom plate is switched to vss rather than its top plate to dly, because an
-* NMOS in series with dly would stop charging it below the inverter's threshold at 1.08 V.
+* In the blank-margin range a second cmim joins dly, so that bl, on a load near 20 kOhm, has settled by the
+* strobe: sae comes 18 to 27.5 ns after rd over the corners instead of 7 to 11.3 ns. Its bottom plate is
+* switched to vss rather than its top plate to dly, because an NMOS in series with dly would stop charging
+* it below the inverter's threshold at 1.08 V.
 xdly_slow_c dly dly_slow cap_cmim w=16u l=16u
 xdly_slow_on dly_slow blank_range vss vss sg13_lv_nmos w=2u l=0.13u
 xdly_inv1_n dly_b dly vss vss sg13_lv_nmos w=0.5u l=0.13u

@@ -33,9 +33,10 @@ xmargin_load_bl bl margin_range vss vss sg13_lv_nmos w=2.5u l=1.3u ng=5
 xmargin_load_rbl rbl margin_range vss vss sg13_lv_nmos w=2.5u l=1.3u ng=5
 
 * Blank-margin loads: six equal units on each bitline, two of bl's on against all six of rbl's, with bl's four
-* idle units keeping their drains so that both bitlines carry the same junctions. At the strobe the latch
-* kicks both bitlines up by about 0.1 V and rbl, at a third of bl's impedance, recovers first, which moves
-* the trip about 30 % above the DC ratio's; a ratio of 3 rather than 3.5 puts the trip near 350 kOhm.
+* idle units keeping their drains so that both bitlines carry the same drain junctions (the channels of the
+* six units that are on add more capacitance to rbl in this range). At the strobe the latch kicks both
+* bitlines up by about 0.1 V and rbl, at a third of bl's impedance, recovers first, which moves the trip
+* above the DC ratio's (39 % at a ratio of 3.5 on the schematic), so the ratio is 3 rather than 3.5.
 xblank_load_bl bl blank_range vss vss sg13_lv_nmos w=1u l=7u ng=2
 xblank_idle_bl bl vss vss vss sg13_lv_nmos w=2u l=7u ng=4
 xblank_load_rbl rbl blank_range vss vss sg13_lv_nmos w=3u l=7u ng=6

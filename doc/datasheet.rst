@@ -215,7 +215,8 @@ unit NMOS loads sit on each bitline, two of ``bl``'s are on against all six of `
 pair is off. The decision falls where V(bl) = V(rbl), where both arrays sit at the same voltage, so the
 ratio is that of the unit counts and the trip follows the rppd leg over corners. The ratio is 3 rather than
 3.5, because at the strobe the latch lifts both bitlines by about 0.1 V and ``rbl``, at a third of
-``bl``'s impedance, recovers first, which moves the trip about 30 % above the DC ratio's.
+``bl``'s impedance, recovers first, which moves the trip above the DC ratio's (39 % at a ratio of 3.5 on the
+schematic, about 12 % at a ratio of 3 with the cells extracted, 327 against about 292 kOhm at tt).
 
 The ``bl`` load is about 21 kOhm at tt on about 100 fF, so the read timer switches in a second strobe
 capacitor in this range, and ``sae`` comes 18 to 27.5 ns after ``rd`` rather than about 8.6 ns. The

@@ -219,7 +219,7 @@ seven drawn cells extracted and the five logic cells as schematics, unless the r
      - The range is a ratio of the bitline loads on the normal leg: six equal unit loads on each bitline,
        two of ``bl``'s on against all six of ``rbl``'s, drawn interdigitated in the reference
        (B I A B I B B I B A I B). The ratio is 3 rather than the plan's 3.5, because the latch's kickback
-       into the unequal impedances moves the trip about 30 % above the DC ratio's ("Design notes", section
+       into the unequal impedances moves the trip above the DC ratio's, 39 % at 3.5 on the schematic ("Design notes", section
        "Blank-margin range").
      - Row trip_blank_margin (250 to 600 kOhm): 327.1 (tt), 370.8 (ss_cold), 274.1 (ff_hot), 300.7
        (sf_cold) and 343.9 kOhm (fs_hot). The reference's own row blank_load_ratio: 2.9997, 3.000 and 2.967

@@ -159,9 +159,10 @@ xfuse_b15 wlp_b15 fa_b15 antifuse r=30k
 .control
 * XSPICE would cut trtol to 1 for the whole circuit; 7 keeps the step control of the other benches
 set xtrtol=7
-* Currents below 0.1 nA and charges below 0.1 fC do not hold the step back. The maximum step stays at
-* 0.2 ns: with 0.4, 0.5 and 1 ns the run stopped at ss_cold with a timestep too small.
-option abstol=1e-10 vntol=1e-5 chgtol=1e-13
+* Currents below 0.1 nA and charges below 0.1 fC do not hold the step back, and reltol is 5e-4 in
+* place of the project's 1e-4. With 1e-3 the run stopped at ff_hot, and with a maximum step of 0.4,
+* 0.5 or 1 ns at ss_cold, each with a timestep too small; 0.3 ns and 5e-4 ran at every corner.
+option abstol=1e-10 vntol=1e-5 chgtol=1e-13 reltol=5e-4
 save vdd done_a data_a0 data_a1 data_a2 data_a3 data_a4 data_a5 data_a6 data_a7 data_a8 data_a9
 + data_a10 data_a11 data_a12 data_a13 data_a14 data_a15 weak_a0 weak_a1 weak_a2 weak_a3 weak_a4
 + weak_a5 weak_a6 weak_a7 weak_a8 weak_a9 weak_a10 weak_a11 weak_a12 weak_a13 weak_a14 weak_a15
@@ -173,7 +174,7 @@ save vdd done_a data_a0 data_a1 data_a2 data_a3 data_a4 data_a5 data_a6 data_a7 
 + leaky_b6 leaky_b7 leaky_b8 leaky_b9 leaky_b10 leaky_b11 leaky_b12 leaky_b13 leaky_b14 leaky_b15
 * the run ends once both sequencers are done
 stop when v(done_a) > 0.5 when v(done_b) > 0.5
-tran 0.2n 12u 0 0.2n
+tran 0.2n 12u 0 0.3n
 
 * every result bit as read at the end, one line each
 let last = length(time) - 1

@@ -101,12 +101,13 @@ def deck():
     lines.append(".control")
     lines.append("* XSPICE would cut trtol to 1 for the whole circuit; 7 keeps the step control of the other benches")
     lines.append("set xtrtol=7")
-    lines.append("* Currents below 0.1 nA and charges below 0.1 fC do not hold the step back. The maximum step stays at")
-    lines.append("* 0.2 ns: with 0.4, 0.5 and 1 ns the run stopped at ss_cold with a timestep too small.")
-    lines.append("option abstol=1e-10 vntol=1e-5 chgtol=1e-13")
+    lines.append("* Currents below 0.1 nA and charges below 0.1 fC do not hold the step back, and reltol is 5e-4 in")
+    lines.append("* place of the project's 1e-4. With 1e-3 the run stopped at ff_hot, and with a maximum step of 0.4,")
+    lines.append("* 0.5 or 1 ns at ss_cold, each with a timestep too small; 0.3 ns and 5e-4 ran at every corner.")
+    lines.append("option abstol=1e-10 vntol=1e-5 chgtol=1e-13 reltol=5e-4")
     lines += wrapped("save vdd", names)
     lines += ["* the run ends once both sequencers are done", "stop when v(done_a) > 0.5 when v(done_b) > 0.5",
-              "tran 0.2n 12u 0 0.2n", "", "* every result bit as read at the end, one line each",
+              "tran 0.2n 12u 0 0.3n", "", "* every result bit as read at the end, one line each",
               "let last = length(time) - 1", "let half = v(vdd)[last] / 2"]
     lines += wrapped("foreach name", names)
     lines += ["  let level = v($name)[last] gt half", '  echo "$name = $&level"', "end", ".endc", ".end"]

@@ -6,7 +6,7 @@ Strong cell in the blank-margin range: a 1 kOhm cell reads 1, then a 1 uA blank 
 .param blank1=1 blank2=0
 
 .control
-* the tolerances and maximum step of read_cells
+* the tolerances of read_cells, with a 0.1 ns maximum step
 option abstol=1e-10 vntol=1e-5 chgtol=5e-14 trtol=15
 save v(vdd) v(dout) v(xcolumn.sae) v(xcolumn.bl) v(xcolumn.rbl)
 tran 0.2n 118n 0 0.1n uic

@@ -435,7 +435,8 @@ Other attempts at the CI's CPU time
    * ``trtol`` at 15 instead of 7 in ``read_cells`` took a run at ff_hot from 28.1 to 23.0 CPU s and moved no
      differential by 0.01 mV. Every one of the 305 ``read_cells`` runs that the rows name and the 65 of
      ``read_blank_margin`` ran with it, with every row met, so ``read_cells``, ``read_blank_margin``,
-     ``strong_cell``, ``trip`` and the model bench's two bisections take it. The runs are deterministic for a
+     ``strong_cell``, ``trip`` and the model bench's two bisections were given it (in the last three it never
+     took effect, see below). The runs are deterministic for a
      given seed, so a clean-clone run repeats them. Across the whole clean-clone CI run of commit aa55aaf,
      though, a ``read_cells`` run took 21.4 s against 21.6 s in the CI of 9091cb1, so the saving did not show
      there, and that run took 259.0 CPU minutes, over the cap (``doc/records/ci_time.txt``).
@@ -443,6 +444,43 @@ Other attempts at the CI's CPU time
    The next whole CI run, with the fault moved, took 163.1 CPU minutes: ``read_cells`` 18.1 s a run and the
    column bench 591 s a corner, so the machine's speed moved the total more than the attempts did. The
    budget stands in the pending list.
+
+CPU time brought under the cap
+   The clean-clone CI run of commit aa55aaf took 259.0 CPU minutes: ``read_cells`` 109, the column bench 88,
+   ``read_blank_margin`` 14, the trip bench and the planted fault that reran it 17, and the model bench with
+   its fault 14. ngspice's statistics of a ``read_cells`` run at tt put its time points where the local
+   truncation error sets them at reltol 1e-4, in each read, and at the 0.1 ns maximum step between reads.
+
+   * ``read_cells`` now reads every 36 ns instead of 50, with ``rd`` high for 22 ns and each row set 8 ns
+     ahead, and stops once the fourth read is sampled and both deselected word lines are below 0.4 V, at the
+     latest 100 ns after row 1 is deselected. The reads themselves do not change: at tt the differentials
+     moved by less than 0.01 mV and the access time by 0.01 ns. With a 0.2 ns maximum step all 305 runs
+     that the rows name ran and met every row, and a run took 12.6 against 18.6 CPU s at tt, two runs side
+     by side. With 0.3 ns, 4 of the first 190 runs stopped with a timestep too small at node ``vdd`` during a
+     read, reltol 1e-3 stopped 1 of the first 180 (tt, 1.0 V, sample 2, as ``dout`` switched) and 5e-4 1 of
+     the first 36 (tt, 1.08 V, sample 10). A change of any one tolerance or bench element let the stopped
+     run go on, so the stop is not tied to one part of the circuit, and the bench keeps reltol 1e-4. Reads
+     every 32 ns with ``rd`` high for 20 ns stopped 3 of the first 206 runs in the same way (sf_cold,
+     1.08 V, samples 4, 20 and 28), so the bench keeps 36 ns.
+   * ``read_blank_margin`` at reltol 1e-3 and a 0.2 ns maximum step ran all 65 runs, at 6.1 CPU s a run
+     against 13.0, and moved the differentials by about 0.01 mV.
+   * The column bench at a 0.3 ns maximum step and reltol 5e-4 read every bit and leaky flag at all five
+     corners, in about 760 CPU s a corner against 1033. At reltol 1e-3 it stopped at ff_hot at 2.96 us. A
+     clock sent as digital events from a file, without the four breakpoints that the analog clock puts into
+     each period, stopped it at ss_cold at 3.2 us (0.3 ns) and 5.0 us (0.4 ns), and was dropped; edges of
+     2 ns on the analog clock saved 2 % of the time points.
+   * The trip bench and the model bench's two bisections set their tolerances with the option command,
+     which every ``reset`` drops when it re-reads the netlist: a reltol added there left every figure
+     unchanged to six digits. They had therefore run at ngspice's own tolerances all along, not at the
+     read benches'. reltol 1e-3 now sits on a ``.option`` line, which each ``reset`` re-reads. The margin
+     and normal trips did not move at any corner, the blank-margin trip moved by one bisection step at
+     ss_cold and fs_hot (370.8 to 380.2 and 343.9 to 352.6 kOhm), and a trip run took 66 to 77 CPU s
+     against about 100. The model's errors stay at most 1.46 % (margin) and 1.76 % (blank margin), and the
+     planted margin-leg fault still moves the model's margin trip out of its window (15.39 kOhm at fs_hot).
+   * The planted dummy-cell fault was judged on trip_normal, which reran the trip bench at five corners
+     (8.2 CPU minutes). The new row dummy_cell_leakage holds a dummy cell's idle leakage within 10 % of a
+     bitcell's at tt, ff_hot and fs_hot, in an operating point of well under a second; the fault gives
+     ratios of 1700 to 216000 there.
 
 Open: idd at sf_cold
    The idd bench stops with "timestep too small" at 0.94 us at sf_cold. Its row is judged at tt only, so

@@ -61,7 +61,13 @@ def test_slowest_word_line_in_both_orders(tmp_path, row0, row1, slowest):
     assert figures["t_wlp_fall_ns"] == pytest.approx(slowest, abs=0.1), log
 
 
-@pytest.mark.parametrize("row, after_row", [("wlp_fall_1", 950), ("wlp_fall_2", 900)])
+def test_late_fall_within_the_limit_is_measured(tmp_path):
+    # the run goes on after the fourth read until both word lines are down, up to 100 ns after row 1's deselect
+    figures, log = run_bench(tmp_path, wlp_fall_2="95n")
+    assert figures["t_wlp_fall_ns"] == pytest.approx(95.25, abs=0.1), log
+
+
+@pytest.mark.parametrize("row, after_row", [("wlp_fall_1", 958), ("wlp_fall_2", 922)])
 def test_word_line_that_never_falls_fails_the_row(tmp_path, row, after_row):
     # either row's word line still high at the end reads as falling at 1 us, above the 100 ns limit
     figures, log = run_bench(tmp_path, **{row: "500n"})

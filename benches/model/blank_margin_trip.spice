@@ -1,8 +1,10 @@
 * Model bench: the whole column's blank-margin trip, by bisection of the row 0 fuse as in the trip bench
 * The row 0 read harness is included ahead of this file by the model bench.
 
+* reltol as in the trip bench, on a .option line that each reset re-reads
+.option reltol=1e-3
+
 .control
-option abstol=1e-10 vntol=1e-5 chgtol=1e-13 trtol=15
 save v(vdd) v(rd) v(dout) v(xcolumn.sae) v(xcolumn.xsense.tail)
 alterparam range = 2
 

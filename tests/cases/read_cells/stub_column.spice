@@ -14,26 +14,26 @@
 + row12 row13 row14 row15 rd margin blank_margin pgm prog dout wlp0 wlp1 wlp2 wlp3 wlp4 wlp5 wlp6 wlp7 wlp8 wlp9
 + wlp10 wlp11 wlp12 wlp13 wlp14 wlp15 fa0 fa1 fa2 fa3 fa4 fa5 fa6 fa7 fa8 fa9 fa10 fa11 fa12 fa13
 + fa14 fa15
-.param r1=20n r2=70n r3=120n r4=170n
+.param r1=16n r2=52n r3=88n r4=124n
 
 * strobe
 vsae sae vss pwl(0 0
-+ {r1+sense_1} 0 {r1+sense_1+0.1n} {vdd} {r1+25n} {vdd} {r1+25.1n} 0
-+ {r2+sense_2} 0 {r2+sense_2+0.1n} {vdd} {r2+25n} {vdd} {r2+25.1n} 0
-+ {r3+sense_3} 0 {r3+sense_3+0.1n} {vdd} {r3+25n} {vdd} {r3+25.1n} 0
-+ {r4+sense_4} 0 {r4+sense_4+0.1n} {vdd} {r4+25n} {vdd} {r4+25.1n} 0)
++ {r1+sense_1} 0 {r1+sense_1+0.1n} {vdd} {r1+22n} {vdd} {r1+22.1n} 0
++ {r2+sense_2} 0 {r2+sense_2+0.1n} {vdd} {r2+22n} {vdd} {r2+22.1n} 0
++ {r3+sense_3} 0 {r3+sense_3+0.1n} {vdd} {r3+22n} {vdd} {r3+22.1n} 0
++ {r4+sense_4} 0 {r4+sense_4+0.1n} {vdd} {r4+22n} {vdd} {r4+22.1n} 0)
 
 * rbl at 50 mV during a read, bl at 50 mV plus the differential, both kicked up by 150 and 250 mV at the strobe
 vrbl rbl vss pwl(0 0
-+ {r1+2n} 0 {r1+3n} 50m {r1+sense_1} 50m {r1+sense_1+0.1n} 200m {r1+25n} 200m {r1+26n} 0
-+ {r2+2n} 0 {r2+3n} 50m {r2+sense_2} 50m {r2+sense_2+0.1n} 200m {r2+25n} 200m {r2+26n} 0
-+ {r3+2n} 0 {r3+3n} 50m {r3+sense_3} 50m {r3+sense_3+0.1n} 200m {r3+25n} 200m {r3+26n} 0
-+ {r4+2n} 0 {r4+3n} 50m {r4+sense_4} 50m {r4+sense_4+0.1n} 200m {r4+25n} 200m {r4+26n} 0)
++ {r1+2n} 0 {r1+3n} 50m {r1+sense_1} 50m {r1+sense_1+0.1n} 200m {r1+22n} 200m {r1+23n} 0
++ {r2+2n} 0 {r2+3n} 50m {r2+sense_2} 50m {r2+sense_2+0.1n} 200m {r2+22n} 200m {r2+23n} 0
++ {r3+2n} 0 {r3+3n} 50m {r3+sense_3} 50m {r3+sense_3+0.1n} 200m {r3+22n} 200m {r3+23n} 0
++ {r4+2n} 0 {r4+3n} 50m {r4+sense_4} 50m {r4+sense_4+0.1n} 200m {r4+22n} 200m {r4+23n} 0)
 vbl bl vss pwl(0 0
-+ {r1+2n} 0 {r1+3n} {50m+diff_1} {r1+sense_1} {50m+diff_1} {r1+sense_1+0.1n} 300m {r1+25n} 300m {r1+26n} 0
-+ {r2+2n} 0 {r2+3n} {50m+diff_2} {r2+sense_2} {50m+diff_2} {r2+sense_2+0.1n} 300m {r2+25n} 300m {r2+26n} 0
-+ {r3+2n} 0 {r3+3n} {50m+diff_3} {r3+sense_3} {50m+diff_3} {r3+sense_3+0.1n} 300m {r3+25n} 300m {r3+26n} 0
-+ {r4+2n} 0 {r4+3n} {50m+diff_4} {r4+sense_4} {50m+diff_4} {r4+sense_4+0.1n} 300m {r4+25n} 300m {r4+26n} 0)
++ {r1+2n} 0 {r1+3n} {50m+diff_1} {r1+sense_1} {50m+diff_1} {r1+sense_1+0.1n} 300m {r1+22n} 300m {r1+23n} 0
++ {r2+2n} 0 {r2+3n} {50m+diff_2} {r2+sense_2} {50m+diff_2} {r2+sense_2+0.1n} 300m {r2+22n} 300m {r2+23n} 0
++ {r3+2n} 0 {r3+3n} {50m+diff_3} {r3+sense_3} {50m+diff_3} {r3+sense_3+0.1n} 300m {r3+22n} 300m {r3+23n} 0
++ {r4+2n} 0 {r4+3n} {50m+diff_4} {r4+sense_4} {50m+diff_4} {r4+sense_4+0.1n} 300m {r4+22n} 300m {r4+23n} 0)
 
 * latched data, each read's value from latch_k until the next read's
 vdout dout vss pwl(0 0
@@ -54,16 +54,16 @@ vmargin margin_select vss pwl(0 0
 + {r3+1n} 0 {r3+1.1n} {vdd} {r3+reference_off_3} {vdd} {r3+reference_off_3+0.1n} 0
 + {r4+1n} 0 {r4+1.1n} {vdd} {r4+reference_off_4} {vdd} {r4+reference_off_4+0.1n} 0)
 
-* word lines of rows 0 and 1, selected at 5 and 55 ns, falling wlp_fall_k after their rows at 50 and 100 ns
-vwlp0 wlp0 vss pwl(0 0 5n 0 5.5n {vdd} {50n+wlp_fall_1} {vdd} {50.5n+wlp_fall_1} 0)
-vwlp1 wlp1 vss pwl(0 0 55n 0 55.5n {vdd} {100n+wlp_fall_2} {vdd} {100.5n+wlp_fall_2} 0)
+* word lines of rows 0 and 1, selected at 5 and 44 ns, falling wlp_fall_k after their rows at 42 and 78 ns
+vwlp0 wlp0 vss pwl(0 0 5n 0 5.5n {vdd} {42n+wlp_fall_1} {vdd} {42.5n+wlp_fall_1} 0)
+vwlp1 wlp1 vss pwl(0 0 44n 0 44.5n {vdd} {78n+wlp_fall_2} {vdd} {78.5n+wlp_fall_2} 0)
 
 * boosted wlb, 2.2 V during each read
 vwlb wlb vss pwl(0 {vdd}
-+ {r1+2n} {vdd} {r1+3n} 2.2 {r1+25n} 2.2 {r1+26n} {vdd}
-+ {r2+2n} {vdd} {r2+3n} 2.2 {r2+25n} 2.2 {r2+26n} {vdd}
-+ {r3+2n} {vdd} {r3+3n} 2.2 {r3+25n} 2.2 {r3+26n} {vdd}
-+ {r4+2n} {vdd} {r4+3n} 2.2 {r4+25n} 2.2 {r4+26n} {vdd})
++ {r1+2n} {vdd} {r1+3n} 2.2 {r1+22n} 2.2 {r1+23n} {vdd}
++ {r2+2n} {vdd} {r2+3n} 2.2 {r2+22n} 2.2 {r2+23n} {vdd}
++ {r3+2n} {vdd} {r3+3n} 2.2 {r3+22n} 2.2 {r3+23n} {vdd}
++ {r4+2n} {vdd} {r4+3n} 2.2 {r4+22n} 2.2 {r4+23n} {vdd})
 
 * the inputs see their drivers' 1 kOhm and the supply a load
 rload vdd vss 1k

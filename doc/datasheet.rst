@@ -191,18 +191,19 @@ with the targets of "OTP column architecture" (sections "Read path", "Logic and 
    100   the next read, one every 100 ns
 
 The sequencer holds ``rd`` high for 40 ns, samples ``dout`` 40 ns after ``rd`` rises, and holds the row
-until after ``rd`` falls. In the clean-clone CI run of commit 9091cb1 (seven drawn cells extracted,
+until after ``rd`` falls. In the clean-clone CI run of commit d066c78 (seven drawn cells extracted,
 ``read_cells`` bench) ``rd`` to ``dout`` took 8.2 to 13.2 ns over the five corners. The read window
-closed 2.3 to 4.2 ns after ``dout`` had switched, and a deselected ``wlp`` fell within 70.2 ns (ss_cold),
-30 ns inside the 100 ns read period.
+closed 2.3 to 4.2 ns after ``dout`` had switched, and a deselected ``wlp`` fell within 70.8 ns (ss_cold),
+29 ns inside the 100 ns read period.
 
 .. figure:: images/read_ss_cold.png
    :width: 100%
 
    Four reads of the ``read_cells`` bench at ss_cold (30 kOhm and blank in the normal range, then 5 kOhm
-   and 30 kOhm in the margin range). The bench reads every 50 ns with ``rd`` high for 25 ns and each row
-   set 15 ns ahead, faster than the sequencer. Drawn by ``doc/plots.py`` from a rerun of the own deck of
-   the clean-clone CI run of commit aa55aaf, seven drawn cells extracted.
+   and 30 kOhm in the margin range). The bench reads every 36 ns with ``rd`` high for 22 ns and each row
+   set 8 ns ahead, faster than the sequencer, and stops once both deselected word lines are down. Drawn by
+   ``doc/plots.py`` from a rerun of the own deck of the clean-clone CI run of commit d066c78, seven drawn
+   cells extracted.
 
 Blank-margin range
 ------------------
@@ -223,7 +224,7 @@ capacitor in this range, and ``sae`` comes 18 to 27.5 ns after ``rd`` rather tha
 sequencer's third pass holds ``rd`` high for 80 ns and samples ``dout`` 70 ns after ``rd`` rises, one read
 every 200 ns.
 
-.. list-table:: rd to sae (ns), clean-clone CI run of commit aa55aaf: normal range from read_cells, margin range from the model bench's transistor bisection, blank-margin range from read_blank_margin
+.. list-table:: rd to sae (ns), clean-clone CI run of commit d066c78: normal range from read_cells, margin range from the model bench's transistor bisection, blank-margin range from read_blank_margin
    :header-rows: 1
    :widths: 22 15 15 16 16 16
 
@@ -234,25 +235,25 @@ every 200 ns.
      - sf_cold
      - fs_hot
    * - normal
-     - 8.58
+     - 8.55
+     - 11.21
+     - 6.98
+     - 9.41
+     - 8.22
+   * - margin
+     - 8.59
      - 11.26
      - 6.98
      - 9.49
      - 8.26
-   * - margin
-     - 8.61
-     - 11.26
-     - 7.02
-     - 9.51
-     - 8.28
    * - blank-margin
-     - 21.92
-     - 27.45
-     - 17.98
-     - 23.81
-     - 20.75
+     - 21.89
+     - 27.40
+     - 17.96
+     - 23.83
+     - 20.74
 
-.. list-table:: Blank-margin rows, clean-clone CI run of commit aa55aaf, seven drawn cells extracted
+.. list-table:: Blank-margin rows, clean-clone CI run of commit d066c78, seven drawn cells extracted
    :header-rows: 1
    :widths: 34 14 10 10 10 11 11
 
@@ -266,17 +267,17 @@ every 200 ns.
    * - trip_blank_margin (kOhm)
      - 250 to 600
      - 327.1
-     - 370.8
+     - 380.2
      - 274.1
      - 300.7
-     - 343.9
+     - 352.6
    * - access_time_blank_margin (ns)
      - at most 40
-     - 23.4
+     - 23.2
      - 29.4
-     - 19.2
+     - 19.1
      - 25.4
-     - 22.7
+     - 22.6
    * - strong_cell_reads (1 kOhm cell, then a normal-range blank)
      - 2
      - 2
@@ -294,10 +295,10 @@ every 200 ns.
    * - model_blank_margin_trip (%)
      - at most 10
      - 0.66
-     - 0.74
+     - 1.76
      - 0.47
-     - 0.80
-     - 1.23
+     - 1.70
+     - 1.28
 
 The mismatch row misread_blank_margin reads a 200 kOhm cell and then a 1 uA blank, 30 fixed-seed samples at
 fs_hot and sf_cold and 1.08 V, the worst corners of the blank and of the cell. None of the 60 runs misread.
@@ -315,8 +316,8 @@ The differential ``V(bl) - V(rbl)`` 0.5 ns before ``sae`` was:
    * - fs_hot
      - +52.3
      - +50.8
-     - -67.7
-     - -66.7
+     - -67.6
+     - -66.6
    * - sf_cold
      - +17.1
      - +16.1
@@ -373,7 +374,11 @@ drawn cells extracted and the five small logic cells as schematics. Mismatch row
 fixed-seed samples a corner. Rows marked "own" are the project's, and stretch rows gate nothing. The
 clean-clone CI run of commit aa55aaf, which adds the blank-margin range, gives every figure of the table
 within 1 %, apart from bl_diff_sigma (0.26 against 0.24 mV), which puts the goal at 30.86 mV (30.98 mV);
-the access times there are up to 0.08 ns longer and the read current is 27.37 uA.
+the access times there are up to 0.08 ns longer and the read current is 27.37 uA. The clean-clone CI run of
+commit d066c78, whose ``read_cells`` bench reads every 36 ns at a 0.2 ns step, shortens the read window by
+up to 2.8 % (2.27 ns at ff_hot, 2.40 ns at fs_hot), lengthens word_line_release by up to 1.4 % (70.8 ns at
+ss_cold, 59.5 ns at fs_hot) and gives the goal 30.88 mV; its other figures of the table agree with those of
+aa55aaf within 1 %.
 
 .. list-table:: Column rows, clean-clone CI run, seven drawn cells extracted
    :header-rows: 1
@@ -525,6 +530,12 @@ word_line_release at ss_cold went from 95.6 to 70.2 ns, because the schematic's 
 the shifter's hv devices was pessimistic, and trip_normal at tt from 95.7 to 88.8 kOhm, because the drawn
 cells put less capacitance on ``bl`` than the schematic dummy cells put on ``rbl`` ("Design notes",
 section "Drawn blocks"). The margin trip moved by the 6 % of the longer margin leg.
+
+The project's row dummy_cell_leakage holds the idle leakage of a dummy cell on ``rbl`` within 10 % of a
+bitcell's on ``bl``, both bitlines at 0.2 V, so that the two bitlines carry the same drains. It runs at tt,
+ff_hot and fs_hot, since at -40 C both leak less than the 1 TOhm shunts on every node. The clean-clone CI
+run of commit d066c78 gives ratios of 1.0003, 1.00001 and 1.00001 there, with a bitcell leaking 0.020, 2.79
+and 1.34 nA.
 
 Program path
 ~~~~~~~~~~~~
@@ -696,7 +707,7 @@ The model's normal trip follows the DC levels and stays near the leg, while the 
 
 The sequencer is judged once, by its own benches and flow:
 
-.. list-table:: Sequencer rows, clean-clone CI run of commit aa55aaf
+.. list-table:: Sequencer rows, clean-clone CI run of commit d066c78
    :header-rows: 1
    :widths: 40 16 14 30
 
@@ -842,7 +853,7 @@ wcs), a crossing where it once failed.
    :width: 100%
 
    Trip points against corner with the row limits and the stretch band, drawn by ``doc/plots.py`` from
-   the values of the clean-clone CI run of commit aa55aaf (seven drawn cells extracted).
+   the values of the clean-clone CI run of commit d066c78 (seven drawn cells extracted).
 
 .. figure:: images/pulse.png
    :width: 100%
@@ -850,14 +861,14 @@ wcs), a crossing where it once failed.
    The 100 ns pulse of 3.3 V through 1.5 kOhm on VPP with the chip unpowered, at the case with the
    largest cell current (tt, vdd held at 0.7 V: 0.112 uA). The clamp holds the pad near 0.86 V after a
    peak of 1.09 V. Drawn by ``doc/plots.py`` from a rerun of the own deck of the clean-clone CI run of
-   commit aa55aaf, seven drawn cells extracted.
+   commit d066c78, seven drawn cells extracted.
 
 .. figure:: images/program_ramp.png
    :width: 100%
 
    Program mode at fs_hot, the corner of the largest drop (88.0 mV, P4 22.0 Ohm): the 20 us ramp, the drop
    from the pad to ``vpp_col`` and the 4 mA bench load. Drawn by ``doc/plots.py`` from a rerun of the own
-   deck of the clean-clone CI run of commit aa55aaf, seven drawn cells extracted.
+   deck of the clean-clone CI run of commit d066c78, seven drawn cells extracted.
 
 Area
 ----
@@ -970,19 +981,18 @@ nothing, and the CPU budgets are the project's.
        wider than the 1.22 that the window allows, so no untrimmed leg meets both ends.
    * - ci_cpu, budget
      - 150 CPU minutes for the whole CI run, never more than 190
-     - 259.0 CPU minutes in the clean-clone CI run of commit aa55aaf, 36.3 minutes on 8 cores, over the cap;
-       before the blank-margin range 197.7 (163.7 on an idle machine). On a two-core machine this would pass
-       the 120 minutes that a landing allows. The attempts are in "Design notes", section "Logic and
-       benches", and ``doc/records/ci_time.txt``.
+     - 162.4 CPU minutes in the clean-clone CI run of commit d066c78, 23.1 minutes on 8 cores, within the cap
+       (259.0 in that of aa55aaf). The attempts are in "Design notes", section "Logic and benches", and
+       ``doc/records/ci_time.txt``.
    * - column_cpu, budget
      - 6 CPU minutes a corner
-     - 1033 s a corner in the clean-clone CI run of commit aa55aaf, with the third pass (661 s before it). A
-       larger maximum step, ``xtrtol`` at 15 and a shorter wait after ``ready`` saved nothing or failed at
-       ss_cold.
+     - 752 s a corner in the clean-clone CI run of commit d066c78, at a 0.3 ns step and reltol 5e-4. Looser
+       settings and a clock sent as digital events each stopped a corner, and a shorter wait after ``ready``
+       misread the first row at ss_cold.
    * - read_cells_cpu, budget
      - 12 CPU s a run
-     - 21.4 s a run in the clean-clone CI run of commit aa55aaf; every setting that saved more made some
-       mismatch runs stop, and ``trtol`` at 15 saved 18 % on one run but not across the whole run
+     - 12.8 s a run in the clean-clone CI run of commit d066c78, with the reads 36 ns apart and a 0.2 ns
+       step; a larger step, a looser reltol and reads 32 ns apart each made some mismatch runs stop
 
 Two budgets of "OTP column architecture" (section "Budgets"), which are not rows, are missed as well.
 The latch's random offset sigma is 3.14 mV against 3 mV at tt with 100 samples on the extracted sense

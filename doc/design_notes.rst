@@ -482,6 +482,12 @@ CPU time brought under the cap
      bitcell's at tt, ff_hot and fs_hot, in an operating point of well under a second; the fault gives
      ratios of 1700 to 216000 there.
 
+   The clean-clone CI run of commit d066c78 took 162.4 CPU minutes (9674 s user, 70 s system), 23.1 minutes
+   on 8 cores, with every configuration signed off: ``read_cells`` 12.8 s a run (65.0 minutes), the column
+   bench 752 s a corner (62.6 minutes), ``read_blank_margin`` 6.2 s a run, the trip bench 59 s a corner
+   (``doc/records/ci_time.txt``). That is within the cap of 190 and still over the target of 150, which
+   stays in the pending list.
+
 Open: idd at sf_cold
    The idd bench stops with "timestep too small" at 0.94 us at sf_cold. Its row is judged at tt only, so
    CI does not run it there; the bench has not been mended for that corner yet.

@@ -180,12 +180,14 @@ cases of its own and a 30-sample trip spread. Its findings and where they now st
      - ``margin_leg_long`` sizes the margin leg 30 % long in schematic and layout and is judged on the new
        row model_margin_window (the model's own margin trip within 8 to 13 kOhm, five corners).
        ``dummy_access_on`` puts a dummy cell's access gate on vdd in ``dummy_bitline``, a schematic cell,
-       and is judged on trip_normal. ``enable_hold_removed`` now makes its slip in the switch's schematic
+       and was judged on trip_normal; it is now judged on dummy_cell_leakage, whose bench takes under a
+       second a corner. ``enable_hold_removed`` now makes its slip in the switch's schematic
        and drawn layout alike.
      - Runs of each patch on a copy at tt: the model's margin trip reads 13.76 kOhm; the trips read
        155.8 and 13.79 kOhm (the top of each bisection) at tt, ss_cold and fs_hot; the pulse row reads 2.97 uA at a
        held vdd of 0.7 V. All three are ``[[fault]]`` entries of ``signoff/otp_column.toml``
-       and run in CI.
+       and run in CI. In the clean-clone CI run of commit d066c78 the dummy-cell patch gives
+       dummy_cell_leakage ratios of 1700 to 216,000.
    * - D4
      - With 30 samples the margin trip's mean minus 3 sigma was 7.89 kOhm at sf_cold, below 8.
      - The margin segments are 20.25 um instead of 19.1 um (leg 10.55 instead of 9.95 kOhm at tt).
@@ -221,9 +223,10 @@ seven drawn cells extracted and the five logic cells as schematics, unless the r
        (B I A B I B B I B A I B). The ratio is 3 rather than the plan's 3.5, because the latch's kickback
        into the unequal impedances moves the trip above the DC ratio's, 39 % at 3.5 on the schematic ("Design notes", section
        "Blank-margin range").
-     - Row trip_blank_margin (250 to 600 kOhm): 327.1 (tt), 370.8 (ss_cold), 274.1 (ff_hot), 300.7
-       (sf_cold) and 343.9 kOhm (fs_hot). The reference's own row blank_load_ratio: 2.9997, 3.000 and 2.967
-       at tt, ss_cold and ff_hot. Row model_blank_margin_trip: 0.66, 0.74, 0.47, 0.80 and 1.23 %.
+     - Row trip_blank_margin (250 to 600 kOhm): 327.1 (tt), 380.2 (ss_cold), 274.1 (ff_hot), 300.7
+       (sf_cold) and 352.6 kOhm (fs_hot). The reference's own row blank_load_ratio: 2.9997, 3.000 and 2.967
+       at tt, ss_cold and ff_hot. Row model_blank_margin_trip: 0.66, 1.76, 0.47, 1.70 and 1.28 %
+       (clean-clone CI run of commit d066c78).
    * - P2
      - The bitline is about 100 fF, so a load of 20 to 38 kOhm settles in 1.9 to 3.7 ns, and an 8 ns strobe
        reads a 1 uA blank at -7.7 mV instead of its settled -60 mV at fs_hot.
@@ -231,15 +234,17 @@ seven drawn cells extracted and the five logic cells as schematics, unless the r
        ``sae`` comes 18 to 27.5 ns after ``rd``. The sequencer's third pass holds ``rd`` for 80 ns and samples
        ``dout`` 70 ns after it rises, one read every 200 ns.
      - Rows misread_blank_margin (30 samples at fs_hot and sf_cold, 1.08 V: 0 misreads in 60 runs) and
-       access_time_blank_margin (at most 40 ns: 19.2 to 29.4 ns over the five corners).
+       access_time_blank_margin (at most 40 ns: 19.1 to 29.4 ns over the five corners).
    * - P3
      - The range had no CPU estimate, and strong-cell reads inside ``read_cells`` alone would have added
        about 46 CPU minutes.
      - The strong cell is read in a deck of its own, nominally at every corner, and the mismatch bench has two
-       reads at the two worst corners. The read benches, ``trip`` and the model bench's bisections take
-       ``trtol`` 15, which every one of their runs was shown to pass.
+       reads at the two worst corners. The read and column benches run at the steps and tolerances that
+       every one of their runs was shown to pass, and the trip and model bisections at reltol 1e-3 ("Design
+       notes", section "Logic and benches").
      - Row strong_cell_reads (a 1 kOhm cell in this range, then a blank in the normal range): 2 of 2 at
-       every corner. The CPU time of the whole clean-clone ``.ci/run`` is in ``doc/records/ci_time.txt``.
+       every corner. The whole clean-clone ``.ci/run`` of commit d066c78 took 162.4 CPU minutes, within
+       the cap of 190 (``doc/records/ci_time.txt``).
    * - P4
      - A leaky cell in the column bench's patterns would change the locked read rows' test case.
      - The two patterns stay; the column bench reads a third pass and checks its 32 leaky flags, all

@@ -44,22 +44,22 @@ parameters come from block simulations at the corner being judged. The datasheet
 
 ## Results
 
-The figures below come from the whole CI run on a clean clone of commit aa55aaf (`make test`, which runs
+The figures below come from the whole CI run on a clean clone of commit d066c78 (`make test`, which runs
 every row at every corner it names, with the mismatch samples), in which all eight configurations ended
 `SIGNOFF PASS`. In the column's benches the seven drawn cells are their extracted layouts (Magic,
 capacitance only, fingers merged by `make merged`) and the five small logic cells are schematics; signoff
 labels such rows "on the schematic", because not every cell is drawn. The drawn cells' own rows are
-extracted throughout. Later commits change documents, records and the pending list, and merge two tasks of
-`sequencer_tb` into one, which keeps its 39,295 checks (none failed, and 740 under the planted fault). That run took
-259.0 CPU minutes, over the project's cap of 190 (`doc/records/ci_time.txt`).
+extracted throughout. Later commits change documents, records and the pending list only. That run took
+162.4 CPU minutes on 8 cores, under the project's cap of 190 and over its target of 150
+(`doc/records/ci_time.txt`).
 
 | Row or budget | Limit | tt | Worst of the five corners |
 |---|---|---|---|
 | read_tt / read_corners: bits correct, two patterns, both ranges | 96 | 96 | 96 at every corner |
 | misread_normal, misread_margin (30 samples, five corners, 1.08 V) | 0 | 0 | 0 in all 300 runs; no run failed |
 | misread_low_supply, stretch (30 samples, five corners, 1.0 V) | 0 | 0 | 0 in all 150 runs |
-| bl_diff_mean at ss_cold (mV); goal mean minus 5 sigma | above 0 | | mean 32.16, sigma 0.26, goal 30.86 |
-| access_time (ns) | at most 20 | 10.09 | 13.32 (ss_cold) |
+| bl_diff_mean at ss_cold (mV); goal mean minus 5 sigma | above 0 | | mean 32.17, sigma 0.26, goal 30.88 |
+| access_time (ns) | at most 20 | 10.03 | 13.20 (ss_cold) |
 | trip_margin (kOhm) | 8 to 13 | 10.59 | 9.35 (sf_cold), 11.86 (fs_hot) |
 | trip_normal (kOhm) | 60 to 150 | 88.8 | 77.3 (sf_cold), 100.6 (fs_hot) |
 | pulse_cell_current (uA), VDD 0 / 0.33 / 0.7 V | below 1 | 0.042 / 0.042 / 0.112 | 0.112 at 0.7 V (tt) |
@@ -67,18 +67,19 @@ extracted throughout. Later commits change documents, records and the pending li
 | program_switch_current (uA) | at most 500 | 0.137 | 0.179 (ff_hot); about 0.1 of each is the bench's node shunts |
 | read_current (uA), one read every 100 ns | at most 80 | 27.4 | tt only |
 | trip_margin_narrow, stretch (kOhm) | 9 to 11 | 10.59 | missed: 11.51 (ss_cold), 11.86 (fs_hot) |
-| read_window_after_latch (ns), project's own | at least 1 | 2.93 | 2.32 (ff_hot) |
-| word_line_release (ns), project's own | at most 100 | 39.3 | 70.2 (ss_cold) |
-| word_line_release_mismatch (ns), 30 samples at ss_cold, 1.08 V, own | at most 100 | | 79.6 (sample 18) |
+| read_window_after_latch (ns), project's own | at least 1 | 2.96 | 2.27 (ff_hot) |
+| word_line_release (ns), project's own | at most 100 | 39.1 | 70.8 (ss_cold) |
+| word_line_release_mismatch (ns), 30 samples at ss_cold, 1.08 V, own | at most 100 | | 78.8 (sample 18) |
 | cell_current_monotonic, project's own | 1 | 1 | 1 at every corner |
+| dummy_cell_leakage: a dummy cell's idle leakage against a bitcell's, own (tt, ff_hot, fs_hot) | 0.9 to 1.1 | 1.0003 | 1.0003 (tt); 1.00001 at ff_hot and fs_hot |
 | model_margin_trip: model's margin trip against the transistors' (%) | at most 10 | 0.56 | 1.46 (sf_cold) |
 | model_margin_window, project's own: the model's margin trip (kOhm) | 8 to 13 | 10.58 | 9.46 (sf_cold), 11.77 (fs_hot) |
-| trip_blank_margin (kOhm), own | 250 to 600 | 327.1 | 274.1 (ff_hot), 370.8 (ss_cold) |
+| trip_blank_margin (kOhm), own | 250 to 600 | 327.1 | 274.1 (ff_hot), 380.2 (ss_cold) |
 | misread_blank_margin (30 samples at fs_hot and sf_cold, 1.08 V), own | 0 | | 0 in all 60 runs |
-| access_time_blank_margin (ns), own | at most 40 | 23.4 | 29.4 (ss_cold) |
+| access_time_blank_margin (ns), own | at most 40 | 23.2 | 29.4 (ss_cold) |
 | strong_cell_reads: a 1 kOhm cell in this range, then a normal-range blank, own | 2 | 2 | 2 at every corner |
 | leaky_correct: the column bench's 32 leaky flags, own | 32 | 32 | 32 at every corner |
-| model_blank_margin_trip (%), own | at most 10 | 0.66 | 1.23 (fs_hot) |
+| model_blank_margin_trip (%), own | at most 10 | 0.66 | 1.76 (ss_cold) |
 | clamp_off_enable_toggle: clamp gate with en toggled in program mode (V), own | at most 0.3 | 0.012 | 0.135 (ff_hot) |
 | sequencer_bench: failed checks of `sequencer_tb` (39,295 checks) | 0 | 0 | runs once |
 | sequencer_reset: unknown output bits after reset (138 checked) | 0 | 0 | runs once |
@@ -87,7 +88,7 @@ extracted throughout. Later commits change documents, records and the pending li
 
 The drawn cells' own configurations run at tt, ss_cold and ff_hot, and some at a corner of their own
 (precharge ss_hot, VPP switch fs_hot, word-line shifter sf_cold), on their extracted netlists (clean-clone
-CI run of commit aa55aaf):
+CI run of commit d066c78):
 
 | Cell | Area (um2) | Wiring (fF) | Row | Limit | Figures |
 |---|---|---|---|---|---|
@@ -123,10 +124,9 @@ The pictures are made by `make plots`:
 | ![VPP switch](doc/images/vpp_switch_layout.png) | ![word-line shifter](doc/images/wl_shifter_layout.png) | ![cell](doc/images/bitcell_layout.png) |
 
 The rows that are not met are listed in `signoff/pending`, which `make test` prints: three CPU budgets of
-the project (the whole CI run against 150 CPU minutes, the column bench and a `read_cells` run), each with
-its attempts recorded in `doc/design_notes.rst`, and one tool item on what LVS compares of a resistor. The
-whole CI run is over the cap of 190 CPU minutes as well (259.0), so on a two-core machine it would run
-past the 120 minutes that a landing allows.
+the project (the whole CI run against its target of 150 CPU minutes, the column bench and a `read_cells`
+run), each with its attempts recorded in `doc/design_notes.rst`, and one tool item on what LVS compares of
+a resistor. The whole CI run is within the cap of 190 CPU minutes (162.4).
 
 ## Model and sequencer
 
@@ -140,16 +140,16 @@ sense amplifier's input, all simulated at the corner being judged by the model b
 The blank-margin offset is taken on the real bitline blocks, because the latch's kickback into the
 unequal loads is part of it. The model finds its trips by bisection on the fuse resistance, and the bench
 compares the margin and blank-margin trips with bisections on the whole column. The figures below come from
-the model bench in the clean-clone CI run of commit aa55aaf (the model, and the transistors with the seven
+the model bench in the clean-clone CI run of commit d066c78 (the model, and the transistors with the seven
 drawn cells extracted):
 
 | Corner | Model margin trip (kOhm) | Transistors' (kOhm) | Error (%) | Model blank-margin trip (kOhm) | Transistors' (kOhm) | Error (%) | Model normal trip (kOhm) |
 |---|---|---|---|---|---|---|---|
 | tt | 10.581 | 10.522 | 0.56 | 324.92 | 327.08 | 0.66 | 94.54 |
-| ss_cold | 11.591 | 11.486 | 0.92 | 373.51 | 370.78 | 0.74 | 104.20 |
+| ss_cold | 11.591 | 11.486 | 0.92 | 373.51 | 380.20 | 1.76 | 104.20 |
 | ff_hot | 9.654 | 9.640 | 0.15 | 282.70 | 281.38 | 0.47 | 86.08 |
-| sf_cold | 9.456 | 9.320 | 1.46 | 298.21 | 295.85 | 0.80 | 84.58 |
-| fs_hot | 11.774 | 11.826 | 0.44 | 348.13 | 343.90 | 1.23 | 105.28 |
+| sf_cold | 9.456 | 9.320 | 1.46 | 298.21 | 303.37 | 1.70 | 84.58 |
+| fs_hot | 11.774 | 11.826 | 0.44 | 348.13 | 352.64 | 1.28 | 105.28 |
 
 The boot sequencer (`rtl/otp_sequencer.sv`) is checked by `tb/sequencer_tb.sv` around the model, with the
 model's parameters at tt (`model/typical.params`, written by `make model-params`). Its cases are the column
@@ -161,12 +161,11 @@ takes the sequencer through the kit's stock OpenROAD flow on sg13g2_stdcell at 5
 fast Liberty corners and a 5 % derate, and reads its figures from the flow's reports.
 
 Six planted faults are run by CI; the figures under each come from the clean-clone CI run of commit
-aa55aaf. `enable_hold_removed` leaves the weak pull-up of the access-gate enable always on, in the switch's
+d066c78. `enable_hold_removed` leaves the weak pull-up of the access-gate enable always on, in the switch's
 schematic and layout alike, and fails pulse_cell_current (3.00 uA at tt with vdd held at 0.7 V).
 `margin_leg_long` sizes the margin leg 30 % long in schematic and layout and moves the model's own margin
 trip to 13.76 kOhm at tt, outside model_margin_window. `dummy_access_on` puts a dummy cell's access gate on
-vdd and takes the trips to the top of their bisections (155.8 and 13.79 kOhm, and 853 kOhm in the
-blank-margin range), failing trip_normal. `margin_segment_long` draws the margin segments 30 % long in the
+vdd, so the dummy conducts, and fails dummy_cell_leakage (a ratio of 1700 at ff_hot and 216,000 at tt). `margin_segment_long` draws the margin segments 30 % long in the
 layout only and fails the reference's margin_leg and margin_leg_drawn rows, `input_pair_drain_crossed`
 fails the sense amplifier's LVS, and `weak_bits_and` takes `weak_bits` as data AND the margin read, which
 `sequencer_tb` counts as 740 failed checks.

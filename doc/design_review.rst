@@ -273,9 +273,11 @@ Review of the drawn VPP path and cells
        mismatch was hidden.
      - A missing fall counts as 1 us; the row also runs on the 30 samples at ss_cold and 1.08 V that the
        misread rows simulate.
-     - Rows word_line_release (70.2 ns at ss_cold, the worst of five corners) and word_line_release_mismatch
-       (79.6 ns, sample 18, the slowest of 30). Sample 13 at ss_cold and 1.0 V, rerun once outside CI, prints
-       900 ns (``doc/records/word_line_release_low_supply.txt``).
+     - Rows word_line_release (70.8 ns at ss_cold, the worst of five corners) and word_line_release_mismatch
+       (78.8 ns, sample 18, the slowest of 30), clean-clone CI run of commit d066c78. Sample 13 at ss_cold
+       and 1.0 V, rerun once outside CI with row 1 then deselected at 100 ns, printed 900 ns
+       (``doc/records/word_line_release_low_supply.txt``). The bench now deselects row 1 at 78 ns, and in
+       that CI run 29 of the 30 samples at ss_cold and 1.0 V print 922 ns, with no misread.
    * - V2
      - The cell's own row, at a 30 kOhm fuse, passed with either device drawn at half its width.
      - A row at a 1 kOhm fuse with ``wlb`` at 2.04 V, its level at sense time in the column at ss_cold, with a

@@ -196,6 +196,13 @@ until after ``rd`` falls. In the clean-clone CI run of commit d066c78 (seven dra
 closed 2.3 to 4.2 ns after ``dout`` had switched, and a deselected ``wlp`` fell within 70.8 ns (ss_cold),
 29 ns inside the 100 ns read period.
 
+Under mismatch, in 30 fixed-seed samples at ss_cold and 1.08 V (row word_line_release_mismatch), the
+slowest deselected ``wlp`` fell in 78.8 ns (sample 18). At 1.0 V, below the specified supply, the
+shifter's keeper at ss_cold takes longer than a read period: in the same CI run 29 of the 30 samples still
+held row 1's ``wlp`` above vdd/2 when the bench ended, 100 ns after its deselect, and the other one fell in
+109.4 ns. A rerun of samples 1 to 13 outside CI gave 97.7 to 113.6 ns for row 0
+(``doc/records/word_line_release_low_supply.txt``). None of these reads misread.
+
 .. figure:: images/read_ss_cold.png
    :width: 100%
 

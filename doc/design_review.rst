@@ -35,7 +35,7 @@ Serious findings
      - The enable shifter is supplied from ``trig_b``; the overrides are driven by ``trig_fast``; the trigger
        cmim is more than 20 times its load.
      - Bench ``pulse`` at VDD 0, 0.33 and 0.7 V (row pulse_cell_current), clean-clone CI run of commit
-       aa55aaf with the seven drawn cells extracted: 0.042, 0.042 and 0.112 uA at tt, the largest of the
+       d066c78 with the seven drawn cells extracted: 0.042, 0.042 and 0.112 uA at tt, the largest of the
        five corners at 0.7 V; peak ``en_hv`` 0.132, 0.132 and 0.120 V; peak vpp_col 0.063, 0.063 and
        0.055 V.
    * - L2

@@ -1,30 +1,23 @@
 """Known-answer tests of the bitline_balance measurement, run by ngspice on stand-in cells."""
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from spice_run import run_deck
 
 ROOT = Path(__file__).parents[1]
 STUB = ROOT / "tests/cases/bitline_balance/stub_cells.spice"
 
 
 def run_bench(tmp_path, stub=STUB, **params):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
     deck = (ROOT / "benches/bitline_balance.sp").read_text()
     deck = deck.replace(".include ../cells/bitcell.spice", f".include {stub}")
     deck = deck.replace(".include ../cells/dummy_bitline.spice\n", "")
     overrides = "".join(f".param {name}={value}\n" for name, value in params.items())
     title, body = deck.split("\n", 1)
-    (tmp_path / "run.sp").write_text(f"{title}\n.param vdd=1.2\n{body.replace('.control', overrides + '.control', 1)}")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    figures = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M):
-        figures[name] = float(value)
-    return figures, result.stdout + result.stderr
+    return run_deck(tmp_path, f"{title}\n.param vdd=1.2\n{body.replace('.control', overrides + '.control', 1)}", timeout=60)
 
 
 def test_equal_cells(tmp_path):

@@ -1,11 +1,11 @@
 """Known-answer tests of the read_cells measurements, run by ngspice on a stand-in column."""
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from spice_run import run_deck
 
 ROOT = Path(__file__).parents[1]
 STUB = ROOT / "tests/cases/read_cells/stub_column.spice"
@@ -21,8 +21,6 @@ def project_options():
 
 def run_bench(tmp_path, vdd=1.2, **params):
     """Runs the bench's own stimulus and measurements against the stub; returns the printed figures."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
     deck = (ROOT / "benches/read_cells.sp").read_text()
     deck = deck.replace(".include ../cells/otp_column.spice", f".include {STUB}")
     deck = deck.replace(".include ../benches/antifuse.spice", f".include {ROOT / 'benches/antifuse.spice'}")
@@ -31,12 +29,7 @@ def run_bench(tmp_path, vdd=1.2, **params):
     overrides = "".join(f".param {name}={value}\n" for name, value in params.items())
     title, body = deck.split("\n", 1)
     deck = f"{title}\n.option {project_options()}\n.param vdd={vdd}\n.include {STUB}\n{overrides}" + body.replace(f".include {STUB}\n", "")
-    (tmp_path / "run.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    figures = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M):
-        figures[name] = float(value)
-    return figures, result.stdout + result.stderr
+    return run_deck(tmp_path, deck)
 
 
 def test_known_reads(tmp_path):

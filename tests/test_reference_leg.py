@@ -1,34 +1,23 @@
 """Known-answer tests of the reference_leg bench's blank-margin load measurement, on stand-in cells."""
 
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from spice_run import run_deck
 
 ROOT = Path(__file__).parents[1]
 STUB = ROOT / "tests/cases/reference_leg/stub_cells.spice"
 
 
 def run_bench(tmp_path, **params):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
     deck = (ROOT / "benches/reference_leg.sp").read_text()
     deck = deck.replace(".include ../cells/wl_shifter.spice", f".include {STUB}")
     deck = deck.replace(".include ../cells/bitcell.spice\n", "")
     deck = deck.replace(".include ../benches/antifuse.spice", f".include {ROOT / 'benches/antifuse.spice'}")
     overrides = "".join(f".param {name}={value}\n" for name, value in params.items())
     title, body = deck.split("\n", 1)
-    (tmp_path / "run.sp").write_text(f"{title}\n.param vdd=1.2\n{body.replace('.control', overrides + '.control', 1)}")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    figures = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M):
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            pass
-    return figures, result.stdout + result.stderr
+    return run_deck(tmp_path, f"{title}\n.param vdd=1.2\n{body.replace('.control', overrides + '.control', 1)}")
 
 
 def test_known_blank_loads(tmp_path):

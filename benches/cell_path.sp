@@ -6,7 +6,6 @@ Cell path of row 0 in the margin range: cell current against fuse resistance, pa
 .include ../benches/row0_read.spice
 
 .control
-option abstol=1e-10 vntol=1e-5 chgtol=1e-13
 save v(vdd) v(xcolumn.sae) v(xcolumn.bl) v(xcolumn.vpp_col) v(wlp0) v(fa0) v(xcolumn.ref_on) v(xcolumn.ref_top)
 
 * each value at sae; the cell current must fall at every step, and the path is vpp_col to bl less the fuse

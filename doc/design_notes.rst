@@ -472,7 +472,9 @@ CPU time brought under the cap
    * The trip bench and the model bench's two bisections set their tolerances with the option command,
      which every ``reset`` drops when it re-reads the netlist: a reltol added there left every figure
      unchanged to six digits. They had therefore run at ngspice's own tolerances all along, not at the
-     read benches'. reltol 1e-3 now sits on a ``.option`` line, which each ``reset`` re-reads. The margin
+     read benches'. ``cell_path`` had the same dead line, which is removed: its 53 printed figures at tt
+     are identical to ten digits without it. reltol 1e-3 now sits on a ``.option`` line, which each
+     ``reset`` re-reads. The margin
      and normal trips did not move at any corner, the blank-margin trip moved by one bisection step at
      ss_cold and fs_hot (370.8 to 380.2 and 343.9 to 352.6 kOhm), and a trip run took 66 to 77 CPU s
      against about 100. The model's errors stay at most 1.46 % (margin) and 1.76 % (blank margin), and the

@@ -5,9 +5,10 @@ Trip points of the three read ranges by bisection of the row 0 fuse
 * row 0 read harness: the fuse under test is rfuse (leakage leak), range 1 is the margin range
 .include ../benches/row0_read.spice
 
-* reltol 1e-3 in place of the project's 1e-4 takes about a quarter off the bench and moves no trip. It sits
-* on a .option line because every reset re-reads the netlist and drops what the option command had set;
-* the other tolerances are therefore ngspice's own.
+* reltol 1e-3 in place of the project's 1e-4 takes about a quarter off the bench. It leaves the margin and
+* normal trips as they were and moves the blank-margin trip by one bisection step at ss_cold and fs_hot. It
+* sits on a .option line because every reset re-reads the netlist and drops what the option command had
+* set; the other tolerances are therefore ngspice's own.
 .option reltol=1e-3
 
 .control

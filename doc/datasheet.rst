@@ -541,7 +541,7 @@ section "Drawn blocks"). The margin trip moved by the 6 % of the longer margin l
 The project's row dummy_cell_leakage holds the idle leakage of a dummy cell on ``rbl`` within 10 % of a
 bitcell's on ``bl``, both bitlines at 0.2 V, so that the two bitlines carry the same drains. It runs at tt,
 ff_hot and fs_hot, since at -40 C both leak less than the 1 TOhm shunts on every node. The clean-clone CI
-run of commit d066c78 gives ratios of 1.0003, 1.00001 and 1.00001 there, with a bitcell leaking 0.020, 2.79
+run of commit d066c78, with the bitcell extracted and the dummy cells as schematics, gives ratios of 1.0003, 1.00001 and 1.00001 there, with a bitcell leaking 0.020, 2.79
 and 1.34 nA.
 
 Program path

@@ -49,7 +49,9 @@ every row at every corner it names, with the mismatch samples), in which all eig
 `SIGNOFF PASS`. In the column's benches the seven drawn cells are their extracted layouts (Magic,
 capacitance only, fingers merged by `make merged`) and the five small logic cells are schematics; signoff
 labels such rows "on the schematic", because not every cell is drawn. The drawn cells' own rows are
-extracted throughout. Later commits change documents, records and the pending list only. That run took
+extracted throughout. Later commits change documents, records and the pending list, let three unit tests
+share one ngspice helper (all 169 tests pass), and drop an option line of `cell_path` that every reset
+discarded (its figures at tt are identical to ten digits without it). That run took
 162.4 CPU minutes on 8 cores, under the project's cap of 190 and over its target of 150
 (`doc/records/ci_time.txt`).
 

@@ -3,7 +3,8 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DRAWN := sense_amp precharge reference vpp_clamp vpp_switch wl_shifter bitcell
+DRAWN := sense_amp precharge reference vpp_clamp vpp_switch wl_shifter bitcell row_gate reference_select wlb_boost \
+	dummy_bitline read_timer
 COLUMN_RUN := build/signoff/otp_column.sim.column/spec/column/tt
 CROSSINGS := ss_cold_bcs,ff_hot_low_wcs,ss_hot,ff_cold_high
 
@@ -25,6 +26,9 @@ layout: $(DRAWN:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.py layout/kit.py
 	$(LAYOUT_PYTHON) $<
 
+# the reference select places the drawn row gate twice
+build/layout/reference_select.gds: layout/row_gate.py
+
 # Extracted netlists with each device's parallel fingers as one device, for the column's benches: Magic
 # writes every finger as a device of its own, and device evaluation is most of a column run's CPU time.
 # Kit devices also take their schematic names, so a bench's .ic reaches a cmim's inner node.
@@ -39,9 +43,9 @@ plots: layout
 	$(LAYOUT_PYTHON) layout/plot.py $(DRAWN)
 	$(PYTHON) doc/plots.py $(or $(SIGNOFF_OUT),build/signoff)
 
-# areas of the drawn blocks and an estimate of the whole column
+# areas of the drawn cells and of the whole column
 area: layout
-	$(LAYOUT_PYTHON) layout/area_estimate.py
+	$(LAYOUT_PYTHON) layout/column_area.py
 
 # power-up current with VPP tied to VDD, for the datasheet (record in doc/records/power_up.txt)
 power-up: merged

@@ -21,7 +21,9 @@ xpre_p pre read vdd vdd sg13_lv_pmos w=2u l=0.13u
 * strobe delay: charged through the resistor, reset at once by the NMOS
 * An rppd and cmim delay holds rd to sae within 6 to 12 ns over corners, where a gate chain would spread twice as wide.
 xdly_p dly_top read_b vdd vdd sg13_lv_pmos w=2u l=0.13u
-xdly_r dly_top dly vss rppd w=0.5u l=90u b=0
+* Both resistors are drawn with seven bends: l is one of eight segments, and with the bends' own length
+* their effective length is the straight strip's 90 um (90.009 um).
+xdly_r dly_top dly vss rppd w=0.5u l=10.615u b=7
 xdly_n dly read_b vss vss sg13_lv_nmos w=1u l=0.13u
 xdly_c dly vss cap_cmim w=12u l=12u
 * In the blank-margin range a second cmim joins dly, so that bl, on a load near 20 kOhm, has settled by the
@@ -47,7 +49,7 @@ xsae_p sae sae_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 * The window must outlast the latch by at least 1 ns at every corner, because the cell and reference
 * currents hold the input difference until the latch has resolved; an RC tracks the strobe delay.
 xend_p end_top sae_b vdd vdd sg13_lv_pmos w=2u l=0.13u
-xend_r end_top end vss rppd w=0.5u l=90u b=0
+xend_r end_top end vss rppd w=0.5u l=10.615u b=7
 xend_n end sae_b vss vss sg13_lv_nmos w=1u l=0.13u
 xend_c end vss cap_cmim w=8u l=8u
 xend_inv_n end_b end vss vss sg13_lv_nmos w=0.5u l=0.13u

@@ -1,6 +1,6 @@
 * Two-range read reference: rppd legs with replica cell devices, and the bitline loads
 .subckt reference ref_top wlb normal_select margin_select margin_range blank_range load_on bl rbl vdd vss
-* the select gates, range decode and dummy cells are leaf cells of their own, kept as schematics
+* the select gates, range decode and dummy cells are leaf cells of their own
 
 * normal leg, 95 kOhm in four segments, then the bitcell's devices
 * The leg is kept at minimum width. Its capacitance takes part of the latch kickback on rbl, and at

@@ -6,8 +6,9 @@ xdecode_inv_n margin_b margin vss vss sg13_lv_nmos w=0.74u l=0.13u
 xdecode_inv_p margin_b margin vdd vdd sg13_lv_pmos w=1.12u l=0.13u
 xdecode_nor_na margin_range margin_b vss vss sg13_lv_nmos w=0.74u l=0.13u
 xdecode_nor_nb margin_range blank_margin vss vss sg13_lv_nmos w=0.74u l=0.13u
-xdecode_nor_pa margin_nor_mid margin_b vdd vdd sg13_lv_pmos w=2.24u l=0.13u
-xdecode_nor_pb margin_range blank_margin margin_nor_mid vdd sg13_lv_pmos w=2.24u l=0.13u
+* the p pair in two fingers each, drawn within the row gate's p row
+xdecode_nor_pa margin_nor_mid margin_b vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2
+xdecode_nor_pb margin_range blank_margin margin_nor_mid vdd sg13_lv_pmos w=2.24u l=0.13u ng=2
 xrange_inv_n normal_range margin_range vss vss sg13_lv_nmos w=0.74u l=0.13u
 xrange_inv_p normal_range margin_range vdd vdd sg13_lv_pmos w=1.12u l=0.13u
 

@@ -1,4 +1,4 @@
-* Tiny netlist for the area estimate: two levels, a continuation line and a wire load
+* Tiny netlist for the column area: two levels, a continuation line and a wire load
 .subckt pair a b vdd vss
 xn a b vss vss sg13_lv_nmos w=2u l=0.13u
 xp a b vdd vdd sg13_lv_pmos w=4u l=0.5u

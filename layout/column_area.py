@@ -1,4 +1,4 @@
-"""Area of the whole column: drawn blocks as drawn, the others estimated from the kit's PCells."""
+"""Area of the whole column: its drawn leaf cells, counted through the netlist, and an allowance for the wiring between them."""
 
 import re
 import subprocess
@@ -10,15 +10,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 TOP = "otp_column"
 
-# kit model: PCell of SG13_dev, number of nodes, parameters with their defaults (None = required)
+# kit model: number of nodes, parameters with their defaults (None = required)
 MOS = {"w": None, "l": None, "ng": 1}
 KIT_DEVICES = {
-    "sg13_lv_nmos": ("nmos", 4, MOS),
-    "sg13_lv_pmos": ("pmos", 4, MOS),
-    "sg13_hv_nmos": ("nmosHV", 4, MOS),
-    "sg13_hv_pmos": ("pmosHV", 4, MOS),
-    "rppd": ("rppd", 3, {"w": None, "l": None, "b": 0}),
-    "cap_cmim": ("cmim", 2, {"w": None, "l": None}),
+    "sg13_lv_nmos": (4, MOS),
+    "sg13_lv_pmos": (4, MOS),
+    "sg13_hv_nmos": (4, MOS),
+    "sg13_hv_pmos": (4, MOS),
+    "rppd": (3, {"w": None, "l": None, "b": 0}),
+    "cap_cmim": (2, {"w": None, "l": None}),
 }
 COUNTS = ("ng", "b")
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -61,7 +61,7 @@ def logical_lines(text, source):
 
 
 def kit_device(model, nodes, given, where):
-    _, node_count, allowed = KIT_DEVICES[model]
+    node_count, allowed = KIT_DEVICES[model]
     if len(nodes) != node_count:
         raise NetlistError(f"{where}: {model} takes {node_count} nodes, the line gives {len(nodes)}")
     unknown = set(given) - set(allowed)
@@ -168,39 +168,9 @@ def block_counts(subcircuits, top):
 
 # areas
 
-def pcell_request(model, parameters):
-    """The SG13_dev PCell and its string parameters for one device of the netlist."""
-    pcell, _, allowed = KIT_DEVICES[model]
-    request = {}
-    for name in allowed:
-        value = parameters[name]
-        request[name] = str(value) if name in COUNTS else f"{value * 1e6:.6g}u"
-    return pcell, request
-
-
-class PcellAreas:
-    """Bounding-box area in um2 of the kit PCell of a device, each variant placed once."""
-
-    def __init__(self):
-        sys.path.insert(0, str(ROOT / "layout"))
-        import kit
-        self.kit = kit
-        self.layout = kit.new_layout()
-        self.known = {}
-
-    def __call__(self, model, parameters):
-        pcell, request = pcell_request(model, parameters)
-        key = (pcell, tuple(sorted(request.items())))
-        if key not in self.known:
-            box = self.kit.pcell(self.layout, pcell, **request).dbbox()
-            if box.empty() or box.area() <= 0:
-                raise NetlistError(f"the kit's {pcell} PCell with {request} has no area")
-            self.known[key] = box.area()
-        return self.known[key]
-
-
-def device_area(subcircuit, area_of):
-    return sum(area_of(model, parameters) for _, model, parameters in subcircuit.devices)
+# Top-level wiring between the cells, as a share of their summed area. The column has no floorplan of its
+# own yet (it is placed with the array around it), so this is a planning allowance, not a drawn figure.
+WIRING_ALLOWANCE = 0.20
 
 
 def drawn_area(gds, block):
@@ -214,38 +184,23 @@ def drawn_area(gds, block):
     return tops[0].dbbox().area()
 
 
-def estimate(subcircuits, top, drawn, area_of):
-    """Rows (block, count, devices, device area, factor, area each, kind) and the largest factor's block."""
+def column_area(subcircuits, top, drawn):
+    """Rows (block, count, area each) of every leaf cell below top, largest total first, and the cells' sum."""
     counts = block_counts(subcircuits, top)
     blocks = [name for name in counts if subcircuits[name].devices]
-    for name in drawn:
-        if name not in counts:
-            raise NetlistError(f"drawn block {name} is not instantiated in {top}")
     for name in blocks:
         if subcircuits[name].instances:
-            raise NetlistError(f"block {name} holds devices and subcircuits; only leaf blocks are estimated")
-
-    factors = {}
-    for name, area in drawn.items():
-        devices = device_area(subcircuits[name], area_of)
-        if devices <= 0:
-            raise NetlistError(f"drawn block {name} has no kit device in its schematic")
-        factors[name] = area / devices
-    if not factors:
-        raise NetlistError("no drawn block to take a wiring factor from")
-    widest = max(factors, key=factors.get)
-
-    rows = []
-    for name in blocks:
-        devices = device_area(subcircuits[name], area_of)
-        if name in drawn:
-            rows.append((name, counts[name], len(subcircuits[name].devices), devices, factors[name],
-                         drawn[name], "drawn"))
-        else:
-            rows.append((name, counts[name], len(subcircuits[name].devices), devices, factors[widest],
-                         devices * factors[widest], "estimate"))
-    rows.sort(key=lambda row: (row[6] != "drawn", -row[1] * row[5]))
-    return rows, widest
+            raise NetlistError(f"block {name} holds devices and subcircuits; only leaf cells are counted")
+    undrawn = sorted(name for name in blocks if name not in drawn)
+    if undrawn:
+        raise NetlistError(f"leaf cells with no layout: {', '.join(undrawn)}")
+    for name in drawn:
+        if name not in counts:
+            raise NetlistError(f"drawn cell {name} is not instantiated in {top}")
+        if drawn[name] <= 0:
+            raise NetlistError(f"drawn cell {name} has no area")
+    rows = sorted(((name, counts[name], drawn[name]) for name in blocks), key=lambda row: -row[1] * row[2])
+    return rows, sum(count * each for _, count, each in rows)
 
 
 def drawn_blocks():
@@ -253,7 +208,7 @@ def drawn_blocks():
         configuration = tomllib.load(handle)
     names = [cell["name"] for cell in configuration.get("cell", []) if "layout" in cell]
     if not names:
-        raise NetlistError(f"signoff/{TOP}.toml names no drawn block")
+        raise NetlistError(f"signoff/{TOP}.toml names no drawn cell")
     return names
 
 
@@ -264,30 +219,21 @@ def main():
             if subprocess.run(["make", "layout"], cwd=ROOT).returncode != 0:
                 raise NetlistError("make layout failed")
         drawn = {name: drawn_area(ROOT / "build" / "layout" / f"{name}.gds", name) for name in names}
-        subcircuits = read_cells(ROOT / "cells")
-        rows, widest = estimate(subcircuits, TOP, drawn, PcellAreas())
+        rows, cells = column_area(read_cells(ROOT / "cells"), TOP, drawn)
     except (NetlistError, OSError, tomllib.TOMLDecodeError) as error:
-        print(f"area_estimate: {error}", file=sys.stderr)
+        print(f"column_area: {error}", file=sys.stderr)
         return 1
 
     print(f"Area of the column {TOP} (um2)")
-    print(f"{'block':18} {'count':>5} {'devices':>7} {'device area':>11} {'factor':>6} {'each':>8} "
-          f"{'total':>9}  source")
-    total = 0.0
-    for name, count, devices, pcells, factor, each, kind in rows:
-        total += count * each
-        print(f"{name:18} {count:5d} {devices:7d} {pcells:11.1f} {factor:6.2f} {each:8.1f} {count * each:9.1f}  "
-              f"{'drawn, GDS bounding box' if kind == 'drawn' else 'estimate'}")
-    estimated = sum(row[1] * row[5] for row in rows if row[6] == "estimate")
-    print(f"{'column':18} {'':5} {'':7} {'':11} {'':6} {'':8} {total:9.1f}  "
-          f"of which {estimated:.1f} estimated")
+    print(f"{'cell':18} {'count':>5} {'each':>9} {'total':>9}")
+    for name, count, each in rows:
+        print(f"{name:18} {count:5d} {each:9.1f} {count * each:9.1f}")
+    allowance = WIRING_ALLOWANCE * cells
+    print(f"{'cells':18} {'':5} {'':9} {cells:9.1f}")
+    print(f"{'wiring allowance':18} {'':5} {'':9} {allowance:9.1f}  {WIRING_ALLOWANCE:.0%} of the cells")
+    print(f"{'column':18} {'':5} {'':9} {cells + allowance:9.1f}")
     print()
-    print("device area: bounding boxes of the kit PCells (SG13_dev) of one instance's schematic devices, "
-          "summed, at their W, L, ng.")
-    print("factor: drawn area over device area for a drawn block; for an undrawn block the largest of those, "
-          f"{widest}'s.")
-    print("Undrawn blocks are estimates, not layouts. Not counted: the anti-fuse (a bench model with no layout), "
-          "the top's estimated wire loads, and routing between blocks.")
+    print("each: bounding box of the cell's GDS. Not counted: the anti-fuses, a bench model with no layout.")
     return 0
 
 

@@ -8,6 +8,8 @@ OTP column read from power-up by its sequencer, two patterns in all three ranges
 vsupply supply 0 pwl(0 0 100n {vdd})
 rsupply supply vdd 0.5
 rtie vdd vpp 1
+* decoupling of 10 pF beside each of the two columns, as in the read benches
+cdecouple vdd 0 20p
 
 * 50 MHz clock and reset
 vclock clock 0 pulse(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)
@@ -159,10 +161,11 @@ xfuse_b15 wlp_b15 fa_b15 antifuse r=30k
 .control
 * XSPICE would cut trtol to 1 for the whole circuit; 7 keeps the step control of the other benches
 set xtrtol=7
-* Currents below 0.1 nA and charges below 0.1 fC do not hold the step back, and reltol is 5e-4 in
+* Currents below 0.1 nA and charges below 0.1 fC do not hold the step back, and reltol is 2e-4 in
 * place of the project's 1e-4. With 1e-3 the run stopped at ff_hot, and with a maximum step of 0.4,
-* 0.5 or 1 ns at ss_cold, each with a timestep too small; 0.3 ns and 5e-4 ran at every corner.
-option abstol=1e-10 vntol=1e-5 chgtol=1e-13 reltol=5e-4
+* 0.5 or 1 ns at ss_cold, each with a timestep too small. 5e-4 ran at every corner until every leaf
+* cell was extracted, then stopped at a read's boost at ff_hot; 2e-4 runs at all five corners.
+option abstol=1e-10 vntol=1e-5 chgtol=1e-13 reltol=2e-4
 save vdd done_a data_a0 data_a1 data_a2 data_a3 data_a4 data_a5 data_a6 data_a7 data_a8 data_a9
 + data_a10 data_a11 data_a12 data_a13 data_a14 data_a15 weak_a0 weak_a1 weak_a2 weak_a3 weak_a4
 + weak_a5 weak_a6 weak_a7 weak_a8 weak_a9 weak_a10 weak_a11 weak_a12 weak_a13 weak_a14 weak_a15

@@ -46,6 +46,8 @@ def deck():
         "vsupply supply 0 pwl(0 0 100n {vdd})",
         "rsupply supply vdd 0.5",
         "rtie vdd vpp 1",
+        "* decoupling of 10 pF beside each of the two columns, as in the read benches",
+        "cdecouple vdd 0 20p",
         "",
         "* 50 MHz clock and reset",
         "vclock clock 0 pulse(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)",
@@ -101,10 +103,11 @@ def deck():
     lines.append(".control")
     lines.append("* XSPICE would cut trtol to 1 for the whole circuit; 7 keeps the step control of the other benches")
     lines.append("set xtrtol=7")
-    lines.append("* Currents below 0.1 nA and charges below 0.1 fC do not hold the step back, and reltol is 5e-4 in")
+    lines.append("* Currents below 0.1 nA and charges below 0.1 fC do not hold the step back, and reltol is 2e-4 in")
     lines.append("* place of the project's 1e-4. With 1e-3 the run stopped at ff_hot, and with a maximum step of 0.4,")
-    lines.append("* 0.5 or 1 ns at ss_cold, each with a timestep too small; 0.3 ns and 5e-4 ran at every corner.")
-    lines.append("option abstol=1e-10 vntol=1e-5 chgtol=1e-13 reltol=5e-4")
+    lines.append("* 0.5 or 1 ns at ss_cold, each with a timestep too small. 5e-4 ran at every corner until every leaf")
+    lines.append("* cell was extracted, then stopped at a read's boost at ff_hot; 2e-4 runs at all five corners.")
+    lines.append("option abstol=1e-10 vntol=1e-5 chgtol=1e-13 reltol=2e-4")
     lines += wrapped("save vdd", names)
     lines += ["* the run ends once both sequencers are done", "stop when v(done_a) > 0.5 when v(done_b) > 0.5",
               "tran 0.2n 12u 0 0.3n", "", "* every result bit as read at the end, one line each",

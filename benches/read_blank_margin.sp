@@ -6,9 +6,11 @@ Two blank-margin reads for the mismatch rows: a 200 kOhm cell reads 1, then a 1 
 .param blank1=1 blank2=1
 
 .control
-* The tolerances of read_cells, but reltol 1e-3 in place of the project's 1e-4. It takes a run about 40 %
-* less time and moves the differentials by about 0.01 mV; all 65 runs that the rows name ran with it.
-option abstol=1e-10 vntol=1e-5 chgtol=5e-14 trtol=15 reltol=1e-3
+* The tolerances of read_cells, but reltol 1e-3 in place of the project's 1e-4, which takes a run about 40 %
+* less time and moves the differentials by about 0.01 mV, and ngspice's default trtol in place of 15, with
+* which 2 of the 60 mismatch runs stopped at vdd once every leaf cell was extracted. All 65 runs that the
+* rows name ran with these.
+option abstol=1e-10 vntol=1e-5 chgtol=5e-14 reltol=1e-3
 save v(vdd) v(rd) v(dout) v(xcolumn.sae) v(xcolumn.bl) v(xcolumn.rbl)
 tran 0.2n 118n 0 0.2n uic
 

@@ -14,10 +14,10 @@ of about 1 us, after Circuit D of "ESD Avoiding Circuits for Solving OTP Memory 
 Issues" (Section III), also shuts the VPP switch and the access gates, so a fast edge on VPP never
 reaches the cells while a program ramp of 20 us or more passes.
 
-The circuits are ngspice subcircuits. Seven leaf cells are drawn and simulated as extracted layouts
-(capacitance only): the sense amplifier, precharge, reference, VPP clamp, VPP switch, word-line shifter
-and cell. The five small logic cells (``wlb_boost``, ``read_timer``, ``row_gate``, ``reference_select``
-and ``dummy_bitline``) are simulated as schematics.
+The circuits are ngspice subcircuits. All twelve leaf cells are drawn and simulated as extracted layouts
+(capacitance only): the sense amplifier, precharge, reference, VPP clamp, VPP switch, word-line shifter,
+cell, row gate, reference select, read timer, wlb boost and dummy bitline. The only estimates left in the
+column's benches are the wire loads of the top-level wiring between cells.
 The anti-fuse is a bench model, a resistor for a programmed cell (1 to 5 kOhm when well programmed, up to
 30 kOhm when weak) and a leakage of up to 1 uA for a blank one.
 
@@ -659,6 +659,89 @@ netlist in its own configuration (clean-clone CI run of commit 9091cb1):
      -
      -
 
+The five cells drawn last have rows of their own in the same way, each on its extracted netlist in its own
+configuration at tt, ss_cold and ff_hot (clean-clone CI run of commit CICOMMIT). The row gate and the
+reference select drive one access gate each, with ``wl_on`` driven by a w=2u inverter and loaded with the
+column's other gate inputs and an estimated 15 fF of wire. The timer's outputs carry the input gates of the
+cells they drive in the column; the boost drives 18 blocking gates. The dummy bitline is compared with 14
+drawn bitcells on the same ramp.
+
+.. list-table:: Rows of the logic cells, boost and dummy bitline, extracted
+   :header-rows: 1
+   :widths: 16 36 12 12 12 12
+
+   * - Cell
+     - Row or figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - row_gate
+     - wl_rise / wl_fall, ``wl_on`` to ``wl`` (ps)
+     - at most 200
+     - 94.8 / 107.0
+     - 170.7 / 169.8
+     - 58.0 / 77.9
+   * - reference_select
+     - range_decode, all four settings of the range pins (cases)
+     - at least 4
+     - 4
+     - 4
+     - 4
+   * -
+     - select_rise / select_fall, ``wl_on`` to the select (ps)
+     - at most 200
+     - 97.6 / 107.3
+     - 177.1 / 170.6
+     - 58.7 / 78.1
+   * - read_timer
+     - rd_to_sae, normal range (ns)
+     - 6 to 12
+     - 9.05
+     - 11.89
+     - 7.39
+   * -
+     - ``rd`` to ``sae``, margin range (ns), printed
+     -
+     - 9.05
+     - 11.89
+     - 7.39
+   * -
+     - ``rd`` to ``sae``, blank-margin range (ns), printed
+     -
+     - 22.24
+     - 28.02
+     - 18.26
+   * -
+     - ``sae`` to the end of the read window (ns), printed
+     -
+     - 4.50
+     - 6.25
+     - 3.64
+   * - wlb_boost
+     - wlb_boost_ratio, ``wlb`` over vdd 8 ns after ``boost``
+     - at least 1.8
+     - 1.865
+     - 1.880
+     - 1.846
+   * -
+     - ``wlb`` at that time (V), printed
+     -
+     - 2.238
+     - 2.031
+     - 2.437
+   * - dummy_bitline
+     - rbl_load_ratio, ``rbl`` on the dummies over ``bl`` on 14 cells
+     - 0.95 to 1.05
+     - 0.9991
+     - 0.9991
+     - 0.9999
+
+The normal-range strobe comes about 6 % later from the drawn timer than from its schematic inside the
+column (8.55 / 11.21 / 6.98 ns), mostly from the wiring on the delay node and on the first inverter after
+it ("Design notes", section "Strobe later once the read timer was drawn"). The drawn boost lifts ``wlb``
+about 10 mV less than its schematic on the same bench.
+
 Real-number model and sequencer
 -------------------------------
 
@@ -880,93 +963,101 @@ wcs), a crossing where it once failed.
 Area
 ----
 
-Seven leaf cells are drawn: the sense amplifier, precharge, reference, VPP clamp, VPP switch, word-line
-shifter and cell. Their areas are the bounding boxes of their layouts, as signoff reports them. The five
-small logic cells that are still schematics are estimated by ``layout/area_estimate.py`` (``make area``):
-it places the kit PCell of each schematic device at its W, L and finger count, sums the bounding boxes,
-and multiplies them by the largest wiring factor of the drawn cells (drawn area over the same sum for
-their own devices). That factor is the precharge's, 3.69; the others range from 0.84 (the switch, whose
-devices sit under its decoupling capacitor) to 2.88. The anti-fuses (a bench model with no layout) and
-the routing between cells are not counted.
+All twelve leaf cells are drawn. The column's area is the sum of their bounding boxes, as signoff reports
+them, each counted as often as the column's netlist instantiates it, plus an allowance of 20 % of that sum
+for the top-level wiring between cells (``layout/column_area.py``, ``make area``). The column has no
+floorplan of its own yet, because it is to be placed with the 16 by 16 array around it, so that allowance is
+a planning figure, not a drawn one. The anti-fuses, a bench model with no layout, are not counted.
 
 .. list-table:: Area of the column (um2), make area on the committed layouts
    :header-rows: 1
    :widths: 24 10 14 14 38
 
-   * - Block
+   * - Cell
      - Count
      - Each
      - Total
-     - Source
+     - Notes
    * - wl_shifter
      - 18
      - 174.1
      - 3134
-     - drawn
+     - hv level shifter, 18 copies (16 rows, reference, enable)
    * - vpp_clamp
      - 1
      - 3111
      - 3111
-     - drawn (3 pF trigger cmim, 200 um clamp)
+     - 3 pF trigger cmim, 200 um clamp
    * - vpp_switch
      - 1
      - 1807
      - 1807
-     - drawn (350 um P4 under the 2.4 pF decoupling)
+     - 350 um P4 under the 2.4 pF decoupling
    * - reference
      - 1
      - 1152
      - 1152
-     - drawn (with the twelve blank-margin unit loads)
+     - legs, replicas and the twelve blank-margin unit loads
+   * - read_timer
+     - 1
+     - 1049
+     - 1049
+     - three delay cmims, two bent rppd
+   * - wlb_boost
+     - 1
+     - 660.7
+     - 660.7
+     - devices under the 23 um boost cmim
+   * - row_gate
+     - 16
+     - 22.8
+     - 364.1
+     -
    * - sense_amp
      - 1
      - 317.7
      - 317.7
-     - drawn
+     -
    * - bitcell
      - 16
      - 14.2
      - 226.7
-     - drawn
+     -
+   * - dummy_bitline
+     - 1
+     - 198.4
+     - 198.4
+     - fourteen copies of the bitcell's devices
    * - precharge
      - 1
      - 117.7
      - 117.7
-     - drawn
-   * - wlb_boost
-     - 1
-     - 2456
-     - 2456
-     - estimate
-   * - read_timer
-     - 1
-     - 3005
-     - 3005
-     - estimate (with the blank-margin strobe cmim)
-   * - row_gate
-     - 16
-     - 33.5
-     - 535.3
-     - estimate
-   * - dummy_bitline
-     - 1
-     - 360.8
-     - 360.8
-     - estimate
+     -
    * - reference_select
      - 1
-     - 153.5
-     - 153.5
-     - estimate
+     - 107.3
+     - 107.3
+     - decode and two placed row gates
+   * - cells
+     -
+     -
+     - 12246
+     - sum of the drawn cells
+   * - wiring allowance
+     -
+     -
+     - 2449
+     - 20 % of the cells
    * - column
      -
      -
-     - 16376
-     - 9866 drawn, 6510 estimated
+     - 14695
+     -
 
-The 16 rows share one drawn shifter and one drawn cell. With 18 copies the shifter is the largest item
-of the column, and its layout leaves space free above the vdd-domain inverter, so a tighter shifter is
-the first place to save area.
+With 18 copies the shifter is the largest item of the column, and its layout leaves space free above the
+vdd-domain inverter, so a tighter shifter is the first place to save area. The five cells drawn last take
+2380 um2 in all, against the 6510 um2 that the former estimate gave them from their devices' PCells times
+the largest wiring factor of the cells then drawn.
 
 Unmet rows
 ----------

@@ -175,9 +175,10 @@ Offset sigma lower on the extracted sense amplifier
 
 Moved out of the reference
    The range decode and the two reference select gates are a leaf cell of their own (``reference_select``),
-   and the fourteen dummy cells of ``rbl`` are another (``dummy_bitline``). Both stay schematics, like the
-   bitcells and row gates they copy. The drawn ``reference`` holds the legs, their dummy segments, the replica
-   devices and the bitline loads.
+   and the fourteen dummy cells of ``rbl`` are another (``dummy_bitline``). The drawn ``reference`` holds the
+   legs, their dummy segments, the replica devices and the bitline loads. Both cells were later drawn as
+   copies of what they stand beside: the reference select places the drawn row gate twice, and the dummy
+   bitline repeats the bitcell's devices and geometry fourteen times.
 
 Trigger capacitor lost its initial condition once extracted
    The benches that start from zero charge the trigger's cmim with an ``.ic`` on its inner node
@@ -263,6 +264,44 @@ LVS compares the length of a series-merged resistor
    and a copy of the trigger resistor drawn at 45 um instead of 52 um. We keep the reference's rows on each
    leg's value at tt as well, because they check the value that sets the trip rather than the drawn
    length, and the pending list records what the help and the runs say.
+
+Strobe later once the read timer was drawn
+   On the timer's own bench, ``rd`` to ``sae`` in the normal range is 9.05 / 11.89 / 7.39 ns (tt / ss_cold /
+   ff_hot) extracted, against 8.55 / 11.21 / 6.98 ns for the schematic timer inside the column, about 6 %
+   later; the blank-margin strobe moves by 1.5 to 2 %. On the same bench at ss_cold the schematic timer gives
+   11.27 ns, and removing the extracted capacitors one group at a time split the 0.62 ns: 0.40 ns from 1.5 fF on ``dly_b``, which the first inverter drives slowly
+   while ``dly`` ramps through its threshold, 0.16 ns from ``dly_b_b``, 0.32 ns from the top-plate fringe and
+   vias on ``dly``, and 0.22 ns from the 16 um cmim's bottom plate, which floats behind its switch in the
+   normal range and hangs on ``dly``. The drawn junction areas, smaller than the model's defaults, take
+   0.40 ns back, and the rppd's own parasitics are the same in both netlists. The timer's row (6 to 12 ns)
+   holds with 0.11 ns to spare at ss_cold; the column's access time grows with it and stays within 20 ns.
+   A shorter strobe would need a smaller delay cmim or resistor, which we have not made.
+
+Boost capacitor named by Magic in the boost's own bench
+   The column's benches set the boost cmim's inner node with ``.ic`` by its schematic name, which the
+   finger-merged netlist keeps. The boost's own configuration simulates Magic's netlist, where the cmim is
+   ``X8``, so its bench starts from the operating point instead: ``boost`` low, ``wlb`` at vdd through the
+   hold switch, the plate at vss.
+
+Step failures once every leaf cell was extracted
+   The first clean-clone CI run with all twelve leaf cells extracted (commit 83266a0) stopped with a timestep
+   too small in the column bench at ff_hot, fs_hot and sf_cold (2.98 to 3.75 us, "cause unrecorded"), in 2 of
+   the 60 ``read_blank_margin`` mismatch runs and in 3 of the 150 ``read_cells`` runs at 1.0 V ("trouble with
+   node vdd", 20 to 91 ns), where every run had passed with five cells as schematics. At ff_hot the column
+   stopped 1.7 ns after a read's ``rd``, while ``boost_hv`` rose through 0.64 V and the boost began to lift
+   ``wlb``, and the step fell from 0.2 ns to its minimum at one time point, so Newton's method found no
+   solution even for the smallest step. These stops move with any change to the circuit or the options:
+   with the boost, the read timer, the row gates or the reference select and dummy bitline put back to their
+   schematics one at a time, the same run still stopped, at 1.35 to 4.15 us. In the column bench,
+   ``itl4=50`` and ``gmin=1e-11`` did not move the stop, reltol 1e-4 with ``xtrtol`` at 35 stopped at
+   2.75 us, a 0.25 ns maximum step ran ff_hot but stopped at ss_cold, and 20 pF of decoupling on ``vdd``
+   (10 pF beside each column, as the read benches have) ran four corners and stopped at ff_hot. Decoupling
+   with reltol 2e-4 ran all five corners, and the bench now has both; reltol 2e-4 makes a run about 15 %
+   longer than 5e-4. ``read_blank_margin`` drops the trtol of 15 for ngspice's default of 7, which ran all
+   65 of its runs (reltol 5e-4 with trtol 15 did too). The same change ran all 305 ``read_cells`` runs, the
+   three at 1.0 V among them, but made a run 11 % longer (22.2 against 19.9 CPU s on three paired runs), and
+   the CPU cap of the whole CI has no room for it, so ``read_cells`` keeps trtol 15 and the three runs at
+   1.0 V stay unmeasured. Their row, ``misread_low_supply``, is a stretch row, and the pending list holds it.
 
 Blank-margin range
 ------------------

@@ -8,9 +8,9 @@ import kit  # noqa: E402
 
 POLY = kit.GATPOLY
 M1, M2, M3 = kit.METAL1, kit.METAL2, kit.METAL3
-M4, VIA3 = (50, 0), (49, 0)
-M5, VIA4 = (67, 0), (66, 0)
-TOP_METAL1, TOP_VIA1 = (126, 0), (125, 0)
+M4, VIA3 = kit.METAL4, kit.VIA3
+M5, VIA4 = kit.METAL5, kit.VIA4
+TOP_METAL1, TOP_VIA1 = kit.TOP_METAL1, kit.TOP_VIA1
 LINE = 0.3
 
 layout = kit.new_layout()

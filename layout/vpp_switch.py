@@ -8,8 +8,8 @@ import kit  # noqa: E402
 
 POLY = kit.GATPOLY
 M1, M2, M3 = kit.METAL1, kit.METAL2, kit.METAL3
-VIA3, METAL4, VIA4, METAL5 = (49, 0), (50, 0), (66, 0), (67, 0)
-TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
+VIA3, METAL4, VIA4, METAL5 = kit.VIA3, kit.METAL4, kit.VIA4, kit.METAL5
+TOPVIA1, TOPMETAL1 = kit.TOP_VIA1, kit.TOP_METAL1
 LINE = 0.2      # Metal1 wires
 TRACK = 0.3     # Metal2 wires
 STRAP = 0.4     # Metal2 straps over P4's fingers

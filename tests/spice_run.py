@@ -3,8 +3,11 @@
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
+
+ROOT = Path(__file__).parents[1]
 
 
 def run_deck(folder, deck, timeout=120):
@@ -20,3 +23,16 @@ def run_deck(folder, deck, timeout=120):
         except ValueError:
             pass
     return figures, result.stdout + result.stderr
+
+
+def bench_deck(bench, replace=(), params=None, vdd=1.2):
+    """The deck benches/BENCH with each (old, new) text of replace swapped, vdd set below its title and params
+    set ahead of its .control section."""
+    deck = (ROOT / "benches" / bench).read_text()
+    for old, new in replace:
+        if old not in deck:
+            pytest.fail(f"benches/{bench} holds no '{old.strip()}'")
+        deck = deck.replace(old, new)
+    overrides = "".join(f".param {name}={value}\n" for name, value in (params or {}).items())
+    title, body = deck.split("\n", 1)
+    return f"{title}\n.param vdd={vdd}\n{body.replace('.control', overrides + '.control', 1)}"

@@ -5,19 +5,15 @@ from pathlib import Path
 
 import pytest
 
-from spice_run import run_deck
+from spice_run import bench_deck, run_deck
 
 ROOT = Path(__file__).parents[1]
 STUB = ROOT / "tests/cases/dummy_bitline_load/stub_cells.spice"
 
 
 def run_bench(tmp_path, stub=STUB, **params):
-    deck = (ROOT / "benches/dummy_bitline_load.sp").read_text()
-    deck = deck.replace(".include ../cells/bitcell.spice", f".include {stub}")
-    deck = deck.replace(".include ../cells/dummy_bitline.spice\n", "")
-    overrides = "".join(f".param {name}={value}\n" for name, value in params.items())
-    title, body = deck.split("\n", 1)
-    return run_deck(tmp_path, f"{title}\n.param vdd=1.2\n{body.replace('.control', overrides + '.control', 1)}", timeout=60)
+    deck = bench_deck("dummy_bitline_load.sp", [(".include ../cells/bitcell.spice", f".include {stub}"), (".include ../cells/dummy_bitline.spice\n", "")], params)
+    return run_deck(tmp_path, deck, timeout=60)
 
 
 def test_equal_cells(tmp_path):

@@ -4,20 +4,17 @@ from pathlib import Path
 
 import pytest
 
-from spice_run import run_deck
+from spice_run import bench_deck, run_deck
 
 ROOT = Path(__file__).parents[1]
 STUB = ROOT / "tests/cases/reference_leg/stub_cells.spice"
 
 
 def run_bench(tmp_path, **params):
-    deck = (ROOT / "benches/reference_leg.sp").read_text()
-    deck = deck.replace(".include ../cells/wl_shifter.spice", f".include {STUB}")
-    deck = deck.replace(".include ../cells/bitcell.spice\n", "")
-    deck = deck.replace(".include ../benches/antifuse.spice", f".include {ROOT / 'benches/antifuse.spice'}")
-    overrides = "".join(f".param {name}={value}\n" for name, value in params.items())
-    title, body = deck.split("\n", 1)
-    return run_deck(tmp_path, f"{title}\n.param vdd=1.2\n{body.replace('.control', overrides + '.control', 1)}")
+    replace = [(".include ../cells/wl_shifter.spice", f".include {STUB}"), (".include ../cells/bitcell.spice\n", ""),
+               (".include ../benches/antifuse.spice", f".include {ROOT / 'benches/antifuse.spice'}")]
+    deck = bench_deck("reference_leg.sp", replace, params)
+    return run_deck(tmp_path, deck)
 
 
 def test_known_blank_loads(tmp_path):

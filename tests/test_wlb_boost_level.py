@@ -5,18 +5,15 @@ from pathlib import Path
 
 import pytest
 
-from spice_run import run_deck
+from spice_run import bench_deck, run_deck
 
 ROOT = Path(__file__).parents[1]
 STUB = ROOT / "tests/cases/wlb_boost_level/stub_cells.spice"
 
 
 def run_bench(tmp_path, stub=STUB, **params):
-    deck = (ROOT / "benches/wlb_boost_level.sp").read_text()
-    deck = deck.replace(".include ../cells/wlb_boost.spice", f".include {stub}")
-    overrides = "".join(f".param {name}={value}\n" for name, value in params.items())
-    title, body = deck.split("\n", 1)
-    return run_deck(tmp_path, f"{title}\n.param vdd=1.2\n{body.replace('.control', overrides + '.control', 1)}", timeout=60)
+    deck = bench_deck("wlb_boost_level.sp", [(".include ../cells/wlb_boost.spice", f".include {stub}")], params)
+    return run_deck(tmp_path, deck, timeout=60)
 
 
 def test_known_boost(tmp_path):

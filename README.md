@@ -12,11 +12,12 @@ for Solving OTP Memory Falsely Programmed Issues" (Section III): a gate-driven c
 also shuts the VPP switch and the access gates, so a fast edge on VPP never reaches the cells while a
 program ramp of 20 us or more passes.
 
-Circuits are hand-written ngspice subcircuits in `cells/`, one block a file. Seven leaf cells are also drawn,
-by the scripts in `layout/`: the sense amplifier, precharge, reference, VPP clamp, VPP switch, word-line
-shifter and the cell's two devices (`bitcell`). Every bench of the column simulates their extracted
-netlists. The five small logic cells (`wlb_boost`, `read_timer`, `row_gate`, `reference_select`,
-`dummy_bitline`) are still schematics. The boot sequencer is
+Circuits are hand-written ngspice subcircuits in `cells/`, one block a file. Every one of the twelve leaf
+cells is also drawn, by the scripts in `layout/`: the sense amplifier, precharge, reference, VPP clamp, VPP
+switch, word-line shifter, the cell's two devices (`bitcell`), the row gate, the reference select (which
+places the drawn row gate twice), the read timer, the wlb boost and the dummy bitline. Every bench of the
+column simulates their extracted netlists, and the only estimates left in the column are the wire loads of
+the top-level wiring between cells (15 fF on each bitline). The boot sequencer is
 SystemVerilog in `rtl/`, and `model/` holds a real-number model of the column in SystemVerilog, whose
 parameters come from block simulations at the corner being judged. The datasheet is `doc/datasheet.rst`.
 
@@ -125,6 +126,14 @@ The pictures are made by `make plots`:
 |---|---|---|
 | ![VPP switch](doc/images/vpp_switch_layout.png) | ![word-line shifter](doc/images/wl_shifter_layout.png) | ![cell](doc/images/bitcell_layout.png) |
 
+| Row gate | Reference select | Read timer |
+|---|---|---|
+| ![row gate](doc/images/row_gate_layout.png) | ![reference select](doc/images/reference_select_layout.png) | ![read timer](doc/images/read_timer_layout.png) |
+
+| wlb boost | Dummy bitline |
+|---|---|
+| ![wlb boost](doc/images/wlb_boost_layout.png) | ![dummy bitline](doc/images/dummy_bitline_layout.png) |
+
 The rows that are not met are listed in `signoff/pending`, which `make test` prints: three CPU budgets of
 the project (the whole CI run against its target of 150 CPU minutes, the column bench and a `read_cells`
 run), each with its attempts recorded in `doc/design_notes.rst`, and one tool item on what LVS compares of
@@ -190,14 +199,14 @@ python3 -m pip install pytest matplotlib klayout
 |---|---|
 | `make column` | the main job: the whole column and its sequencer at tt, and a table of the bits read against the bits written |
 | `make test` | the tests: unit tests of the bench measurements, the open items, then `signoff run` on every configuration in `signoff/` |
-| `make layout` | draws the seven drawn cells into `build/layout/` |
+| `make layout` | draws the twelve leaf cells into `build/layout/` |
 | `make merged` | extracts each drawn cell and writes its netlist with each device's fingers merged, which the column's benches simulate |
 | `make model` | the model bench at one corner (`CORNER=ss_cold`, default tt): block runs, the model's trips, the transistors' margin trip |
 | `make model-params` | rewrites `model/typical.params`, the model's parameters at tt for the sequencer's bench |
 | `make sequencer` | `sequencer_tb` and `sequencer_reset` in Icarus |
 | `make flow` | the sequencer through the stock OpenROAD flow, in `build/flow` |
 | `make power-up` | the power-up current with VPP tied to VDD at the five corners (record in `doc/records/power_up.txt`) |
-| `make area` | the areas of the drawn blocks and an estimate of the whole column |
+| `make area` | the areas of the drawn cells, and of the whole column with its wiring allowance |
 | `make plots` | the pictures of the drawn blocks, and the datasheet's plots from the output of a whole `make test` in `build/signoff` |
 | `make crossings` | the shortest benches at the crossings of the specified ranges, outside CI (record in `doc/records/crossings.txt`) |
 | `make trip-spread` | both trips with 30 mismatch samples at sf_cold and fs_hot, outside CI (`JOBS=N` runs N at once; record in `doc/records/trip_spread.txt`) |
@@ -235,7 +244,7 @@ leaky-bit output is `leaky_bits`.
 | Folder | Contents |
 |---|---|
 | `cells/` | one block a file, and the top `otp_column.spice` |
-| `layout/` | the drawing scripts of the seven drawn cells, their shared helpers, the picture script, the area estimate of the column, the finger merger of extracted netlists and the writer of a schematic with extracted wiring |
+| `layout/` | the drawing scripts of the twelve leaf cells, their shared helpers, the picture script, the column's area, the finger merger of extracted netlists and the writer of a schematic with extracted wiring |
 | `benches/` | ngspice benches, the anti-fuse bench model, the sequencer's co-simulation shell, the measurement of the column bench, and the model bench with its block decks |
 | `rtl/` | the boot sequencer |
 | `model/` | the real-number model of the column, its trip printer and its parameters at tt |

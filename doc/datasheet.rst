@@ -387,6 +387,41 @@ up to 2.8 % (2.27 ns at ff_hot, 2.40 ns at fs_hot), lengthens word_line_release 
 ss_cold, 59.5 ns at fs_hot) and gives the goal 30.88 mV; its other figures of the table agree with those of
 aa55aaf within 1 %.
 
+With every leaf cell drawn, the clean-clone CI run of commit 2e357a4 met every row of the table at every
+corner it names. Against the run of d066c78, which had the row gate, reference select, read timer, boost and
+dummy bitline as schematics, these figures moved by more than 5 %:
+
+.. list-table:: Figures that moved by more than 5 % once every leaf cell was drawn
+   :header-rows: 1
+   :widths: 30 14 14 42
+
+   * - Row, corner
+     - d066c78
+     - 2e357a4
+     - Why
+   * - trip_normal, tt / sf_cold / fs_hot (kOhm)
+     - 88.8 / 77.3 / 100.6
+     - 95.7 / 82.7 / 107.3
+     - The drawn dummy bitline gives ``rbl`` the drawn cells' drains, so ``bl`` and ``rbl`` carry equal
+       capacitance again; 95.7 kOhm at tt is what the trip gave before the cells were drawn.
+   * - trip_blank_margin, ss_cold / ff_hot (kOhm)
+     - 380.2 / 274.1
+     - 406.0 / 300.7
+     - Both trips lie outside the bench's two probes at 315 and 385 kOhm, where its three bisection steps
+       leave a grid about 10 % apart, and each moved by one step. The model bench's own bisection of the
+       transistors gives 389.9 and 288.5 kOhm, and the model agrees with it within 1.1 %.
+   * - read_window_after_latch, ss_cold / ff_hot / sf_cold / fs_hot (ns)
+     - 4.16 / 2.27 / 3.36 / 2.40
+     - 4.41 / 2.40 / 3.61 / 2.60
+     - The drawn timer's end-of-window delay is 0.14 to 0.27 ns longer (its own bench), mostly the wiring
+       of ``end``, and the window grows with it.
+
+The access times grew by 3.7 to 4.6 % (13.85 ns at ss_cold), with the strobe about 6 % later from the
+drawn timer. Every other figure of the column moved by less than 5 %; the word-line release and the
+program, pulse and current rows not at all within their printed digits. ``t_reference_cut_first_ns``, the
+time by which the reference select's fall leads the selected word line's, is between -0.18 and +0.06 ps
+at the five corners, within the simulator's resolution of either edge.
+
 .. list-table:: Column rows, clean-clone CI run, seven drawn cells extracted
    :header-rows: 1
    :widths: 34 12 9 9 9 9 9
@@ -541,8 +576,9 @@ section "Drawn blocks"). The margin trip moved by the 6 % of the longer margin l
 The project's row dummy_cell_leakage holds the idle leakage of a dummy cell on ``rbl`` within 10 % of a
 bitcell's on ``bl``, both bitlines at 0.2 V, so that the two bitlines carry the same drains. It runs at tt,
 ff_hot and fs_hot, since at -40 C both leak less than the 1 TOhm shunts on every node. The clean-clone CI
-run of commit d066c78, with the bitcell extracted and the dummy cells as schematics, gives ratios of 1.0003, 1.00001 and 1.00001 there, with a bitcell leaking 0.020, 2.79
-and 1.34 nA.
+run of commit d066c78, with the bitcell extracted and the dummy cells as schematics, gave ratios of
+1.0003, 1.00001 and 1.00001 there, with a bitcell leaking 0.020, 2.79 and 1.34 nA. With the dummy bitline
+drawn, the run of commit 2e357a4 gives 1.0001, 1.0000 and 1.0000.
 
 Program path
 ~~~~~~~~~~~~
@@ -660,7 +696,7 @@ netlist in its own configuration (clean-clone CI run of commit 9091cb1):
      -
 
 The five cells drawn last have rows of their own in the same way, each on its extracted netlist in its own
-configuration at tt, ss_cold and ff_hot (clean-clone CI run of commit CICOMMIT). The row gate and the
+configuration at tt, ss_cold and ff_hot (clean-clone CI run of commit 2e357a4). The row gate and the
 reference select drive one access gate each, with ``wl_on`` driven by a w=2u inverter and loaded with the
 column's other gate inputs and an estimated 15 fF of wire. The timer's outputs carry the input gates of the
 cells they drive in the column; the boost drives 18 blocking gates. The dummy bitline is compared with 14
@@ -1074,23 +1110,31 @@ nothing, and the CPU budgets are the project's.
      - Best figure, and why
    * - trip_margin_narrow, stretch
      - 9 to 11 kOhm
-     - 11.51 kOhm at ss_cold and 11.86 kOhm at fs_hot, seven drawn cells extracted, clean-clone CI run of
-       commit 9091cb1. The rppd sheet spread and its temperature coefficient span a ratio of 1.26,
+     - 11.17 kOhm at ss_cold and 11.86 kOhm at fs_hot, every leaf cell extracted, clean-clone CI run of
+       commit 2e357a4. The rppd sheet spread and its temperature coefficient span a ratio of 1.26,
        wider than the 1.22 that the window allows, so no untrimmed leg meets both ends.
+   * - misread_low_supply, stretch
+     - 0 bits, 30 samples a corner at 1.0 V
+     - 0 in 147 of the 150 runs; 3 runs (ff_hot samples 14 and 17, sf_cold sample 22) stop with a timestep
+       too small at ``vdd`` since every leaf cell is extracted, so the row is not measured. ngspice's
+       default trtol ran all of them, at 11 % more CPU time a run than the CI's cap leaves room for.
    * - ci_cpu, budget
      - 150 CPU minutes for the whole CI run, never more than 190
-     - 162.4 CPU minutes in the clean-clone CI run of commit d066c78, 23.1 minutes on 8 cores, within the cap
-       (259.0 in that of aa55aaf). The attempts are in "Design notes", section "Logic and benches", and
+     - 201.4 CPU minutes in the clean-clone CI run of commit 2e357a4, 29.5 minutes on 8 cores, over the cap
+       as well (162.4 in that of d066c78, with five cells as schematics, on a faster run of the machine). The
+       attempts are in "Design notes", sections "Logic and benches" and "Drawn blocks", and
        ``doc/records/ci_time.txt``.
    * - column_cpu, budget
      - 6 CPU minutes a corner
-     - 752 s a corner in the clean-clone CI run of commit d066c78, at a 0.3 ns step and reltol 5e-4. Looser
-       settings and a clock sent as digital events each stopped a corner, and a shorter wait after ``ready``
-       misread the first row at ss_cold.
+     - 851 s a corner in the clean-clone CI run of commit 2e357a4, at a 0.3 ns step and reltol 2e-4 with
+       20 pF of decoupling (752 s at reltol 5e-4 in that of d066c78). Looser settings and a clock sent as
+       digital events each stopped a corner, and a shorter wait after ``ready`` misread the first row at
+       ss_cold.
    * - read_cells_cpu, budget
      - 12 CPU s a run
-     - 12.8 s a run in the clean-clone CI run of commit d066c78, with the reads 36 ns apart and a 0.2 ns
-       step; a larger step, a looser reltol and reads 32 ns apart each made some mismatch runs stop
+     - 15.2 s a run in the clean-clone CI run of commit 2e357a4 (12.8 s in that of d066c78), with the reads
+       36 ns apart and a 0.2 ns step; a larger step, a looser reltol and reads 32 ns apart each made some
+       mismatch runs stop
 
 Two budgets of "OTP column architecture" (section "Budgets"), which are not rows, are missed as well.
 The latch's random offset sigma is 3.14 mV against 3 mV at tt with 100 samples on the extracted sense

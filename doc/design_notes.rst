@@ -247,7 +247,8 @@ Normal trip moved with the drawn cell
    capacitance than ``rbl``; in the normal range, whose load settles slowest, ``V(bl) - V(rbl)`` at the
    strobe moved by about 1.1 mV (``bl_diff_normal_090_mv`` 3.56 against 2.41 mV). Drawing the dummy bitline
    with the cell's own devices should restore the match; until then the normal trip stays inside its row at
-   every corner (77.3 to 100.6 kOhm).
+   every corner (77.3 to 100.6 kOhm). With the dummy bitline drawn so (clean-clone CI run of commit 2e357a4)
+   trip_normal at tt is 95.7 kOhm again, and 82.7 to 107.3 kOhm over the five corners.
 
 Drawing rules met by the new blocks
    A single stacked via left its landing on the metal between two cuts below the minimum area
@@ -292,16 +293,28 @@ Step failures once every leaf cell was extracted
    ``wlb``, and the step fell from 0.2 ns to its minimum at one time point, so Newton's method found no
    solution even for the smallest step. These stops move with any change to the circuit or the options:
    with the boost, the read timer, the row gates or the reference select and dummy bitline put back to their
-   schematics one at a time, the same run still stopped, at 1.35 to 4.15 us. In the column bench,
+   schematics one at a time, the same run (ff_hot, with the decoupling below) still stopped, at 1.35 to
+   4.15 us. In the column bench,
    ``itl4=50`` and ``gmin=1e-11`` did not move the stop, reltol 1e-4 with ``xtrtol`` at 35 stopped at
    2.75 us, a 0.25 ns maximum step ran ff_hot but stopped at ss_cold, and 20 pF of decoupling on ``vdd``
    (10 pF beside each column, as the read benches have) ran four corners and stopped at ff_hot. Decoupling
-   with reltol 2e-4 ran all five corners, and the bench now has both; reltol 2e-4 makes a run about 15 %
-   longer than 5e-4. ``read_blank_margin`` drops the trtol of 15 for ngspice's default of 7, which ran all
+   with reltol 2e-4 ran all five corners, and the bench now has both. In the next clean-clone CI run
+   (commit 2e357a4) it took 851 s a corner, against 752 s in the run of commit d066c78. ``read_blank_margin`` drops the trtol of 15 for ngspice's default of 7, which ran all
    65 of its runs (reltol 5e-4 with trtol 15 did too). The same change ran all 305 ``read_cells`` runs, the
    three at 1.0 V among them, but made a run 11 % longer (22.2 against 19.9 CPU s on three paired runs), and
    the CPU cap of the whole CI has no room for it, so ``read_cells`` keeps trtol 15 and the three runs at
    1.0 V stay unmeasured. Their row, ``misread_low_supply``, is a stretch row, and the pending list holds it.
+
+CPU time over the cap with every leaf cell extracted
+   The clean-clone CI run of commit 2e357a4 passed every configuration but took 201.4 CPU minutes, over the
+   cap of 190. Part of that is the design: with every leaf cell extracted a ``read_cells`` run took 8 %
+   longer than with five cells as schematics (the nominal runs at ss_cold and ff_hot took 28.1 CPU s
+   together, against 26.0 s for the same pair run just after with the schematics), and the column bench's decoupling and reltol of 2e-4 cost it about 13 %. Part is the machine:
+   ``trip``, ``cell_path`` and ``idd``, whose decks did not change, took 31 to 53 % longer a run than in the
+   CI run of commit 83266a0 an hour before, and eight copies of one ``read_cells`` run at once took no more
+   than one alone (13.2 to 17.8 against 15.1 s), so the slowdown was not the run's own parallelism. The
+   attempts on the two long benches that did not stop a run have all been taken; the CPU time stays in the
+   pending list.
 
 Blank-margin range
 ------------------

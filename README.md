@@ -45,44 +45,44 @@ parameters come from block simulations at the corner being judged. The datasheet
 
 ## Results
 
-The figures below come from the whole CI run on a clean clone of commit d066c78 (`make test`, which runs
-every row at every corner it names, with the mismatch samples), in which all eight configurations ended
-`SIGNOFF PASS`. In the column's benches the seven drawn cells are their extracted layouts (Magic,
-capacitance only, fingers merged by `make merged`) and the five small logic cells are schematics; signoff
-labels such rows "on the schematic", because not every cell is drawn. The drawn cells' own rows are
-extracted throughout. Later commits change documents, records and the pending list, let three unit tests
-share one ngspice helper (all 169 tests pass), and drop an option line of `cell_path` that every reset
-discarded (its figures at tt are identical to ten digits without it). That run took
-162.4 CPU minutes on 8 cores, under the project's cap of 190 and over its target of 150
-(`doc/records/ci_time.txt`).
+The figures below come from the whole CI run on a clean clone of commit 2e357a4 (`make test`, which runs
+every row at every corner it names, with the mismatch samples), in which all thirteen configurations ended
+`SIGNOFF PASS` and the run exited 0. Every leaf cell of the column is its extracted layout in every bench
+(Magic, capacitance only, fingers merged by `make merged`). signoff labels the column bench's rows "on the
+schematic" because that bench drives the column's inputs through the kit's standard-cell inverters, which
+it simulates from their SPICE netlists. The cells' own rows are extracted throughout. That run took
+201.4 CPU minutes on 8 cores, over the project's cap of 190 and its target of 150; `read_cells` took
+15.2 CPU s a run there, against 12.8 s in the run of commit d066c78, and its tt run, rerun alone afterwards,
+took 15.1 s (`doc/records/ci_time.txt`). The CPU time is the first open item. Later commits change documents, records
+and the pending list only.
 
 | Row or budget | Limit | tt | Worst of the five corners |
 |---|---|---|---|
 | read_tt / read_corners: bits correct, two patterns, both ranges | 96 | 96 | 96 at every corner |
 | misread_normal, misread_margin (30 samples, five corners, 1.08 V) | 0 | 0 | 0 in all 300 runs; no run failed |
-| misread_low_supply, stretch (30 samples, five corners, 1.0 V) | 0 | 0 | 0 in all 150 runs |
-| bl_diff_mean at ss_cold (mV); goal mean minus 5 sigma | above 0 | | mean 32.17, sigma 0.26, goal 30.88 |
-| access_time (ns) | at most 20 | 10.03 | 13.20 (ss_cold) |
-| trip_margin (kOhm) | 8 to 13 | 10.59 | 9.35 (sf_cold), 11.86 (fs_hot) |
-| trip_normal (kOhm) | 60 to 150 | 88.8 | 77.3 (sf_cold), 100.6 (fs_hot) |
+| misread_low_supply, stretch (30 samples, five corners, 1.0 V) | 0 | | not measured: 3 of 150 runs stopped (ff_hot samples 14 and 17, sf_cold sample 22); 0 in the other 147 |
+| bl_diff_mean at ss_cold (mV); goal mean minus 5 sigma | above 0 | | mean 32.16, sigma 0.26, goal 30.85 |
+| access_time (ns) | at most 20 | 10.43 | 13.85 (ss_cold) |
+| trip_margin (kOhm) | 8 to 13 | 10.59 | 9.58 (ff_hot, sf_cold), 11.86 (fs_hot) |
+| trip_normal (kOhm) | 60 to 150 | 95.7 | 82.7 (sf_cold), 107.3 (fs_hot) |
 | pulse_cell_current (uA), VDD 0 / 0.33 / 0.7 V | below 1 | 0.042 / 0.042 / 0.112 | 0.112 at 0.7 V (tt) |
 | program_drop (mV) at 4 mA | below 150 | 68.4 | 88.0 (fs_hot); about 93 with P4's wiring, estimated by hand |
 | program_switch_current (uA) | at most 500 | 0.137 | 0.179 (ff_hot); about 0.1 of each is the bench's node shunts |
-| read_current (uA), one read every 100 ns | at most 80 | 27.4 | tt only |
-| trip_margin_narrow, stretch (kOhm) | 9 to 11 | 10.59 | missed: 11.51 (ss_cold), 11.86 (fs_hot) |
-| read_window_after_latch (ns), project's own | at least 1 | 2.96 | 2.27 (ff_hot) |
+| read_current (uA), one read every 100 ns | at most 80 | 28.3 | tt only |
+| trip_margin_narrow, stretch (kOhm) | 9 to 11 | 10.59 | missed: 11.17 (ss_cold), 11.86 (fs_hot) |
+| read_window_after_latch (ns), project's own | at least 1 | 3.09 | 2.40 (ff_hot) |
 | word_line_release (ns), project's own | at most 100 | 39.1 | 70.8 (ss_cold) |
 | word_line_release_mismatch (ns), 30 samples at ss_cold, 1.08 V, own | at most 100 | | 78.8 (sample 18) |
 | cell_current_monotonic, project's own | 1 | 1 | 1 at every corner |
-| dummy_cell_leakage: a dummy cell's idle leakage against a bitcell's, own (tt, ff_hot, fs_hot) | 0.9 to 1.1 | 1.0003 | 1.0003 (tt); 1.00001 at ff_hot and fs_hot |
+| dummy_cell_leakage: a dummy cell's idle leakage against a bitcell's, own (tt, ff_hot, fs_hot) | 0.9 to 1.1 | 1.0001 | 1.0001 (tt); 1.0000 at ff_hot and fs_hot |
 | model_margin_trip: model's margin trip against the transistors' (%) | at most 10 | 0.56 | 1.46 (sf_cold) |
 | model_margin_window, project's own: the model's margin trip (kOhm) | 8 to 13 | 10.58 | 9.46 (sf_cold), 11.77 (fs_hot) |
-| trip_blank_margin (kOhm), own | 250 to 600 | 327.1 | 274.1 (ff_hot), 380.2 (ss_cold) |
+| trip_blank_margin (kOhm), own | 250 to 600 | 335.4 | 300.7 (ff_hot, sf_cold), 406.0 (ss_cold) |
 | misread_blank_margin (30 samples at fs_hot and sf_cold, 1.08 V), own | 0 | | 0 in all 60 runs |
-| access_time_blank_margin (ns), own | at most 40 | 23.2 | 29.4 (ss_cold) |
+| access_time_blank_margin (ns), own | at most 40 | 23.6 | 29.9 (ss_cold) |
 | strong_cell_reads: a 1 kOhm cell in this range, then a normal-range blank, own | 2 | 2 | 2 at every corner |
 | leaky_correct: the column bench's 32 leaky flags, own | 32 | 32 | 32 at every corner |
-| model_blank_margin_trip (%), own | at most 10 | 0.66 | 1.76 (ss_cold) |
+| model_blank_margin_trip (%), own | at most 10 | 0.46 | 1.23 (sf_cold) |
 | clamp_off_enable_toggle: clamp gate with en toggled in program mode (V), own | at most 0.3 | 0.012 | 0.135 (ff_hot) |
 | sequencer_bench: failed checks of `sequencer_tb` (39,295 checks) | 0 | 0 | runs once |
 | sequencer_reset: unknown output bits after reset (138 checked) | 0 | 0 | runs once |
@@ -91,7 +91,7 @@ discarded (its figures at tt are identical to ten digits without it). That run t
 
 The drawn cells' own configurations run at tt, ss_cold and ff_hot, and some at a corner of their own
 (precharge ss_hot, VPP switch fs_hot, word-line shifter sf_cold), on their extracted netlists (clean-clone
-CI run of commit d066c78):
+CI run of commit 2e357a4; the seven cells drawn first give the same figures as in the run of d066c78):
 
 | Cell | Area (um2) | Wiring (fF) | Row | Limit | Figures |
 |---|---|---|---|---|---|
@@ -108,13 +108,21 @@ CI run of commit d066c78):
 | wl_shifter | 174.1 | 13.3 | deselect_time in read mode (ns) | at most 95 | 68.6 (ss_cold) |
 | bitcell | 14.2 | 2.2 | cell_path at 30 kOhm, wlb boosted (kOhm) | at most 5 | 1.43 to 1.55 |
 | | | | strong_cell_path at 1 kOhm, wlb at 2.04 V, own (kOhm) | at most 3.8 | 2.86 to 3.29 |
+| row_gate | 22.8 | 3.0 | wl_rise / wl_fall, wl_on to wl (ps) | at most 200 | 170.7 / 169.8 (ss_cold) |
+| reference_select | 107.3 | 13.7 | range_decode (cases) / select_rise / select_fall (ps) | 4 / 200 / 200 | 4 / 177.1 / 170.6 (ss_cold) |
+| read_timer | 1049.5 | 71.8 | rd_to_sae, normal range (ns) | 6 to 12 | 9.05 / 11.89 / 7.39 (tt / ss_cold / ff_hot) |
+| wlb_boost | 660.7 | 33.7 | wlb_boost_ratio, wlb over vdd 8 ns after boost | at least 1.8 | 1.846 (ff_hot) to 1.880 |
+| dummy_bitline | 198.4 | 27.2 | rbl_load_ratio, rbl over bl on 14 drawn cells | 0.95 to 1.05 | 0.9991 to 0.9999 |
 
 Wiring capacitance of the nets that matter, from `signoff extract`: `trig_b` 17.5 fF and the clamp gate
 29.6 fF in the clamp (45 fF more sit on the trigger resistor's body); `vpp` 112.5, `vpp_col` 99.8 and `pg`
 51.2 fF in the switch; `x` 5.68, `y` 1.16 and `out` 4.19 fF in the shifter; `bl` 0.94 fF in the cell; in the
-sense amplifier `bl` 6.38, `rbl` 6.33, `x_bl` 5.53 and `x_rbl` 5.48 fF. The column's area is 16,376 um2, of
-which 9,866 um2 is drawn and 6,510 um2 is the estimate of the five undrawn cells (`make area`, datasheet
-section "Area"). The crossings of the specified ranges, the trip spread under mismatch and the offset's
+sense amplifier `bl` 6.38, `rbl` 6.33, `x_bl` 5.53 and `x_rbl` 5.48 fF; `dly` 8.49 and `end` 5.59 fF in the
+read timer; `rbl` 13.0 fF in the dummy bitline against 14 times 0.94 fF on `bl` in the cells. In the timer's
+own bench `rd` to `sae` is 22.24 / 28.02 / 18.26 ns in the blank-margin range, and the drawn boost holds
+`wlb` at 2.238 / 2.031 / 2.437 V 8 ns after `boost` (tt / ss_cold / ff_hot). The column's area is
+14,695 um2: 12,246 um2 of drawn cells and a 20 % allowance of 2,449 um2 for the top-level wiring between
+them (`make area`, datasheet section "Area"). The crossings of the specified ranges, the trip spread under mismatch and the offset's
 causes are recorded outside CI in `doc/records/crossings.txt`, `trip_spread.txt` and `offset_causes.txt`.
 The pictures are made by `make plots`:
 
@@ -135,9 +143,10 @@ The pictures are made by `make plots`:
 | ![wlb boost](doc/images/wlb_boost_layout.png) | ![dummy bitline](doc/images/dummy_bitline_layout.png) |
 
 The rows that are not met are listed in `signoff/pending`, which `make test` prints: three CPU budgets of
-the project (the whole CI run against its target of 150 CPU minutes, the column bench and a `read_cells`
-run), each with its attempts recorded in `doc/design_notes.rst`, and one tool item on what LVS compares of
-a resistor. The whole CI run is within the cap of 190 CPU minutes (162.4).
+the project (the whole CI run, at 201.4 CPU minutes over both its cap of 190 and its target of 150, the
+column bench and a `read_cells` run), each with its attempts recorded in `doc/design_notes.rst`; the three
+`read_cells` runs at 1.0 V that stop, which leave the stretch row misread_low_supply unmeasured; and one
+tool item on what LVS compares of a resistor.
 
 ## Model and sequencer
 
@@ -151,16 +160,16 @@ sense amplifier's input, all simulated at the corner being judged by the model b
 The blank-margin offset is taken on the real bitline blocks, because the latch's kickback into the
 unequal loads is part of it. The model finds its trips by bisection on the fuse resistance, and the bench
 compares the margin and blank-margin trips with bisections on the whole column. The figures below come from
-the model bench in the clean-clone CI run of commit d066c78 (the model, and the transistors with the seven
-drawn cells extracted):
+the model bench in the clean-clone CI run of commit 2e357a4 (the model, and the transistors with every leaf
+cell extracted):
 
 | Corner | Model margin trip (kOhm) | Transistors' (kOhm) | Error (%) | Model blank-margin trip (kOhm) | Transistors' (kOhm) | Error (%) | Model normal trip (kOhm) |
 |---|---|---|---|---|---|---|---|
-| tt | 10.581 | 10.522 | 0.56 | 324.92 | 327.08 | 0.66 | 94.54 |
-| ss_cold | 11.591 | 11.486 | 0.92 | 373.51 | 380.20 | 1.76 | 104.20 |
-| ff_hot | 9.654 | 9.640 | 0.15 | 282.70 | 281.38 | 0.47 | 86.08 |
-| sf_cold | 9.456 | 9.320 | 1.46 | 298.21 | 303.37 | 1.70 | 84.58 |
-| fs_hot | 11.774 | 11.826 | 0.44 | 348.13 | 352.64 | 1.28 | 105.28 |
+| tt | 10.581 | 10.522 | 0.56 | 333.85 | 335.39 | 0.46 | 94.54 |
+| ss_cold | 11.591 | 11.486 | 0.92 | 385.87 | 389.86 | 1.02 | 104.20 |
+| ff_hot | 9.654 | 9.640 | 0.15 | 288.91 | 288.52 | 0.13 | 86.08 |
+| sf_cold | 9.456 | 9.320 | 1.46 | 307.24 | 311.07 | 1.23 | 84.58 |
+| fs_hot | 11.774 | 11.826 | 0.44 | 354.81 | 352.64 | 0.62 | 105.28 |
 
 The boot sequencer (`rtl/otp_sequencer.sv`) is checked by `tb/sequencer_tb.sv` around the model, with the
 model's parameters at tt (`model/typical.params`, written by `make model-params`). Its cases are the column
@@ -171,15 +180,17 @@ after `done`. `tb/sequencer_reset.sv` checks every output bit for X and Z during
 takes the sequencer through the kit's stock OpenROAD flow on sg13g2_stdcell at 50 MHz, with the slow and
 fast Liberty corners and a 5 % derate, and reads its figures from the flow's reports.
 
-Six planted faults are run by CI; the figures under each come from the clean-clone CI run of commit
-d066c78. `enable_hold_removed` leaves the weak pull-up of the access-gate enable always on, in the switch's
-schematic and layout alike, and fails pulse_cell_current (3.00 uA at tt with vdd held at 0.7 V).
+Seven planted faults are run by CI; the figures under each come from the clean-clone CI run of commit
+2e357a4. `enable_hold_removed` leaves the weak pull-up of the access-gate enable always on, in the switch's
+schematic and layout alike, and fails pulse_cell_current (up to 3.92 uA, ff_hot with vdd held at 0.7 V).
 `margin_leg_long` sizes the margin leg 30 % long in schematic and layout and moves the model's own margin
-trip to 13.76 kOhm at tt, outside model_margin_window. `dummy_access_on` puts a dummy cell's access gate on
-vdd, so the dummy conducts, and fails dummy_cell_leakage (a ratio of 1700 at ff_hot and 216,000 at tt). `margin_segment_long` draws the margin segments 30 % long in the
-layout only and fails the reference's margin_leg and margin_leg_drawn rows, `input_pair_drain_crossed`
-fails the sense amplifier's LVS, and `weak_bits_and` takes `weak_bits` as data AND the margin read, which
-`sequencer_tb` counts as 740 failed checks.
+trip to 12.29 to 15.39 kOhm over the five corners, outside model_margin_window at three of them.
+`dummy_access_on` puts a dummy cell's access gate on vdd, in the dummy bitline's schematic and layout alike,
+so the dummy conducts, and fails dummy_cell_leakage (ratios of 1700 to 216,000). `margin_segment_long` draws
+the margin segments 30 % long in the layout only and fails the reference's margin_leg and margin_leg_drawn
+rows, `input_pair_drain_crossed` fails the sense amplifier's LVS, `dummy_drain_off_rbl` leaves one dummy
+cell's drain off `rbl` in the layout and fails the dummy bitline's LVS, and `weak_bits_and` takes
+`weak_bits` as data AND the margin read, which `sequencer_tb` counts as 740 failed checks.
 
 ## Running it
 

@@ -26,8 +26,9 @@ layout: $(DRAWN:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.py layout/kit.py
 	$(LAYOUT_PYTHON) $<
 
-# the reference select places the drawn row gate twice
+# the reference select places the drawn row gate twice, and the dummy bitline draws the cell's devices
 build/layout/reference_select.gds: layout/row_gate.py
+build/layout/dummy_bitline.gds: layout/bitcell.py
 
 # Extracted netlists with each device's parallel fingers as one device, for the column's benches: Magic
 # writes every finger as a device of its own, and device evaluation is most of a column run's CPU time.

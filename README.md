@@ -54,7 +54,9 @@ it simulates from their SPICE netlists. The cells' own rows are extracted throug
 201.4 CPU minutes on 8 cores, over the project's cap of 190 and its target of 150; `read_cells` took
 15.2 CPU s a run there, against 12.8 s in the run of commit d066c78, and its tt run, rerun alone afterwards,
 took 15.1 s (`doc/records/ci_time.txt`). The CPU time is the first open item. Later commits change documents, records
-and the pending list only.
+and the pending list, and let the dummy bitline draw its cells with the bitcell's own device routine; both
+layouts and their extracted netlists are unchanged, the two dummy-bitline faults still apply, and the
+bitcell and dummy-bitline configurations still sign off, but CI was not rerun on that commit.
 
 | Row or budget | Limit | tt | Worst of the five corners |
 |---|---|---|---|

@@ -128,8 +128,11 @@ VDD.
 With VPP tied to VDD, a fast power-up looks like an ESD edge to the RC trigger, so the clamp conducts
 across the supply until the trigger has charged, and ``ready`` stays low meanwhile. The supply must deliver
 this current at power-up, and the sequencer waits for ``ready`` and then at least 4 us before its first
-read. The ``power_up`` bench (``make power-up``, one column idle, supplies ramped together from zero in
-100 ns, seven drawn cells extracted; run outside CI, record in ``doc/records/power_up.txt``) gives:
+read. ``ready`` does not show the supply level, and on a slow supply ramp it rises while vdd is still far
+below 1.08 V. The sequencer's ``rst_n`` must therefore be held low until vdd is within 1.08 to 1.32 V,
+because a read below that range can misread. The ``power_up`` bench (``make power-up``, one column idle,
+supplies ramped together from zero in 100 ns, seven drawn cells extracted; run outside CI, record in
+``doc/records/power_up.txt``) gives:
 
 .. list-table:: Power-up current with VPP tied to VDD, 100 ns ramp
    :header-rows: 1

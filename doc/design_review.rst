@@ -296,3 +296,8 @@ Review of the drawn VPP path and cells
        holds the clamp's gate at most 0.3 V, where the clamp draws 4.5 uA at ff_hot.
      - Row clamp_off_enable_toggle: 0.012, 0.0005, 0.135, 0.001 and 0.064 V at tt, ss_cold, ff_hot, sf_cold
        and fs_hot; ``trig_b`` dips by at most 0.98 V (ff_hot).
+   * - V5
+     - No document said that the sequencer's ``rst_n`` must stay low until vdd is in range, and ``ready``
+       does not show the supply level.
+     - The datasheet states the rule in section "Operating modes".
+     - The datasheet alone; no bench covers it.
